@@ -1,0 +1,40 @@
+# KIERS build and checks
+
+BUILD := build
+RTL := rtl/clock_gate.sv rtl/sequencer.sv rtl/sequencer_cosim.sv
+VENV := $(BUILD)/venv
+
+.PHONY: all rtl power venv test pulse clean
+
+all: rtl power
+
+# Icarus image of the sequencer for d_cosim
+rtl: $(BUILD)/rtl/sequencer_cosim.vvp
+
+$(BUILD)/rtl/sequencer_cosim.vvp: $(RTL)
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ -s sequencer_cosim $(RTL)
+
+# Sequencer idle power from its synthesised netlist
+power: $(BUILD)/power/sequencer_idle_uw.txt
+
+$(BUILD)/power/sequencer_idle_uw.txt: $(RTL) scripts/sequencer_power.sh scripts/power/idle_tb.sv scripts/power/idle_power.tcl
+	scripts/sequencer_power.sh
+
+# Python for the project's own tests
+venv: $(VENV)/bin/python
+
+$(VENV)/bin/python:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet pytest
+
+# Project tests, then sign-off of every configuration
+test: all venv
+	PYTHON=$(VENV)/bin/python scripts/run_tests.sh
+
+# One whole pulse at the typical corner
+pulse: all
+	signoff sim signoff/kiers.toml pulse --corner tt --out $(BUILD)/signoff/pulse
+
+clean:
+	rm -rf $(BUILD)

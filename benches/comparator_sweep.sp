@@ -1,0 +1,68 @@
+KIERS comparator crossings over six rails
+.include ../circuits/comparator.sp
+.include ../circuits/switch_driver.sp
+
+.param vdd=1.8 vcoil=4.5
+.param rail=1.8
+.param omega={2*3.14159265*125e3}
+.param peak={min(vcoil, 4.2)}
+
+* supplies
+vvdd vdd 0 {vdd}
+rvdd vdd 0 1meg
+v3v6 rail_3v6 0 3.6
+
+* Coil held at 0 V, then a positive half-cycle that peaks near 4.2 V as the
+* well diodes allow
+vcoil coil_src 0 sin(0 {peak} 125k 2.5u)
+rcoil coil_src coil 10
+vrail rail_src 0 {rail}
+rref rail_src ref 3k
+
+xcomparator coil ref out outb rail_3v6 0 comparator
+
+* next stage: six idle drivers
+xdriver0 0 0 0 out outb gate_n0 gate_p0 window0 rail_3v6 0 switch_driver
+xdriver1 0 0 0 out outb gate_n1 gate_p1 window1 rail_3v6 0 switch_driver
+xdriver2 0 0 0 out outb gate_n2 gate_p2 window2 rail_3v6 0 switch_driver
+xdriver3 0 0 0 out outb gate_n3 gate_p3 window3 rail_3v6 0 switch_driver
+xdriver4 0 0 0 out outb gate_n4 gate_p4 window4 rail_3v6 0 switch_driver
+xdriver5 0 0 0 out outb gate_n5 gate_p5 window5 rail_3v6 0 switch_driver
+cgate_n0 gate_n0 0 1p
+cgate_n1 gate_n1 0 1p
+cgate_n2 gate_n2 0 1p
+cgate_n3 gate_n3 0 1p
+cgate_n4 gate_n4 0 1p
+cgate_n5 gate_n5 0 1p
+
+* wire-load estimates
+cwire_out out 0 60f
+cwire_outb outb 0 60f
+
+.control
+set num_threads=1
+foreach level 0.6 1.2 1.8 2.4 3.0 3.6
+  alterparam rail = $level
+  reset
+  save v(coil) v(out) i(v3v6) @m.xcomparator.xn_coil.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xcomparator.xn_ref.msky130_fd_pr__nfet_g5v0d10v5[id]
+  tran 0.5n 6.6u 0 2n
+
+  * delay from the coil crossing to out, negative when predicted
+  meas tran crossing when v(coil)=$level rise=1
+  meas tran fired when v(out)=1.8 rise=1 from=1.5u
+  let delay_ns = (fired - crossing)*1e9
+
+  * branch currents at the crossing, supply current below and above it
+  meas tran bias_branch find @m.xcomparator.xn_coil.msky130_fd_pr__nfet_g5v0d10v5[id] at=$&crossing
+  meas tran out_branch find @m.xcomparator.xn_ref.msky130_fd_pr__nfet_g5v0d10v5[id] at=$&crossing
+  meas tran supply_low avg i(v3v6) from=1.5u to=2.5u
+  meas tran supply_high avg i(v3v6) from=4u to=5u
+  let bias_ua = bias_branch*1e6
+  let out_ua = out_branch*1e6
+  let supply_low_ua = -supply_low*1e6
+  let supply_high_ua = -supply_high*1e6
+  echo "rail $level V"
+  print delay_ns bias_ua out_ua supply_low_ua supply_high_ua
+end
+.endc
+.end

@@ -1,0 +1,38 @@
+* Predictive rail comparator
+.subckt comparator coil ref out outb rail_3v6 vss
+
+* divide the coil, with lead
+xr_coil_in coil coil_div vss sky130_fd_pr__res_high_po_0p69 l=1680
+xr_coil_up rail_3v6 coil_div vss sky130_fd_pr__res_high_po_0p69 l=1680
+xr_coil_dn coil_div vss vss sky130_fd_pr__res_high_po_0p69 l=1260
+* 227 fF cancels the divider pole and predicts about 30 ns
+xc_lead coil coil_div sky130_fd_pr__cap_mim_m3_1 w=10 l=11
+
+* divide the reference
+xr_ref_in ref ref_div vss sky130_fd_pr__res_high_po_0p69 l=1680
+xr_ref_up rail_3v6 ref_div vss sky130_fd_pr__res_high_po_0p69 l=1680
+xr_ref_dn ref_div vss vss sky130_fd_pr__res_high_po_0p69 l=1260
+
+* compare in the Bazes amplifier
+* 25 um^2 input devices for offset under 6 mV at 3 sigma
+xp_tail tail_p tail_gate rail_3v6 rail_3v6 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 nf=1 ad=1 as=1 pd=5 ps=5
+xp_coil bias coil_div tail_p tail_p sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2.5 nf=1 ad=5 as=5 pd=21 ps=21
+xp_ref amp ref_div tail_p tail_p sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2.5 nf=1 ad=5 as=5 pd=21 ps=21
+xn_coil bias coil_div tail_n vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2.5 nf=1 ad=5 as=5 pd=21 ps=21
+xn_ref amp ref_div tail_n vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2.5 nf=1 ad=5 as=5 pd=21 ps=21
+xn_tail tail_n tail_gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 nf=1 ad=0.5 as=0.5 pd=3 ps=3
+
+* metal strap to the tail gates, where comparator_loop opens the loop
+rstrap bias tail_gate sky130_fd_pr__res_generic_m1 w=0.5 l=5
+* 33 fF on the bias node for 60 deg of self-bias loop margin
+xc_bias bias vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+
+* square up out and outb
+* long first stage to limit crowbar current while coil sits at the rail
+xp_inv1 amp_b amp rail_3v6 rail_3v6 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1 ad=1 as=1 pd=5 ps=5
+xn_inv1 amp_b amp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.5 as=0.5 pd=3 ps=3
+xp_inv2 out amp_b rail_3v6 rail_3v6 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=2 as=2 pd=9 ps=9
+xn_inv2 out amp_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=1 as=1 pd=5 ps=5
+xp_inv3 outb out rail_3v6 rail_3v6 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=2 as=2 pd=9 ps=9
+xn_inv3 outb out vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=1 as=1 pd=5 ps=5
+.ends comparator
