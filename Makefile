@@ -4,7 +4,7 @@ BUILD := build
 RTL := rtl/clock_gate.sv rtl/sequencer.sv rtl/sequencer_cosim.sv
 VENV := $(BUILD)/venv
 
-.PHONY: all rtl power venv test pulse clean
+.PHONY: all rtl power venv test pulse clean print-rtl
 
 all: rtl power
 
@@ -38,3 +38,7 @@ pulse: all
 
 clean:
 	rm -rf $(BUILD)
+
+# Sequencer sources, for scripts
+print-rtl:
+	@echo $(RTL)

@@ -10,6 +10,8 @@ xdut coil coil_rtn rail_0v6 rail_1v2 rail_1v8 rail_2v4 rail_3v0 rail_3v6 electro
 * Start every rail 5 mV above its target, so that the measured interval holds fills
 * and the rail capacitors cannot carry the idle load unseen.
 .ic v(rail_0v6)=0.605 v(rail_1v2)=1.205 v(rail_1v8)=1.805 v(rail_2v4)=2.405 v(rail_3v0)=3.005 v(rail_3v6)=3.605
+* electrode discharged onto its return
+.ic v(electrode)=1.805 v(electrode_mid)=1.805
 
 .save v(vdd) v(coil) v(coil_rtn) i(lcoil) i(vtune) i(vvdd) v(rail_0v6) v(rail_1v2) v(rail_1v8) v(rail_2v4) v(rail_3v0) v(rail_3v6)
 

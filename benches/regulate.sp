@@ -8,6 +8,8 @@ xdut coil coil_rtn rail_0v6 rail_1v2 rail_1v8 rail_2v4 rail_3v0 rail_3v6 electro
 + clk rst_n start polarity st0 st1 st2 st3 st4 st5 st6 st7 st8 st9 st10 st11 st12 st13 st14 st15 kiers
 
 .ic v(rail_0v6)=0.63 v(rail_1v2)=1.23 v(rail_1v8)=1.83 v(rail_2v4)=2.43 v(rail_3v0)=3.03 v(rail_3v6)=3.63
+* electrode discharged onto its return
+.ic v(electrode)=1.83 v(electrode_mid)=1.83
 
 .save v(rail_0v6) v(rail_1v2) v(rail_1v8) v(rail_2v4) v(rail_3v0) v(rail_3v6) v(electrode)
 

@@ -9,6 +9,8 @@ xdut coil coil_rtn rail_0v6 rail_1v2 rail_1v8 rail_2v4 rail_3v0 rail_3v6 electro
 
 * rail_3v6 and three others start 20 mV under their targets (fills), two start 90 mV over (bleeds)
 .ic v(rail_0v6)=0.58 v(rail_1v2)=1.29 v(rail_1v8)=1.78 v(rail_2v4)=2.49 v(rail_3v0)=2.98 v(rail_3v6)=3.58
+* electrode discharged onto its return
+.ic v(electrode)=1.78 v(electrode_mid)=1.78
 
 .save v(rail_0v6) v(rail_1v2) v(rail_1v8) v(rail_2v4) v(rail_3v0) v(rail_3v6)
 + v(xdut.xrails.gate_n0) v(xdut.xrails.gate_n1) v(xdut.xrails.gate_n2) v(xdut.xrails.gate_n3)

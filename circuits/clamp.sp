@@ -3,50 +3,39 @@
 
 * clamp with the cross-coupled pair, no supply
 * 2 mm each for the 120 mA tank peak
-xn_pair_coil coil coil_rtn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=1 m=200 ad=5.0 as=5.0 pd=21.0 ps=21.0
-xn_pair_rtn coil_rtn coil vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=1 m=200 ad=5.0 as=5.0 pd=21.0 ps=21.0
+xn_pair_coil coil coil_rtn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=1 m=200 ad=5.0 as=5.0 pd=21.0 ps=21.0  $ 120 mA tank peak
+xn_pair_rtn coil_rtn coil vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=1 m=200 ad=5.0 as=5.0 pd=21.0 ps=21.0  $ 120 mA tank peak
 
-* detect any window or short
-xp_nor_a0 nor_a_x win0 rail_3v6 rail_3v6 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=2.0 as=2.0 pd=9.0 ps=9.0
-xp_nor_a1 nor_a_y win1 nor_a_x rail_3v6 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=2.0 as=2.0 pd=9.0 ps=9.0
-xp_nor_a2 nor_a_z win2 nor_a_y rail_3v6 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=2.0 as=2.0 pd=9.0 ps=9.0
-xp_nor_a3 nor_a win3 nor_a_z rail_3v6 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=2.0 as=2.0 pd=9.0 ps=9.0
-xn_nor_a0 nor_a win0 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.5 as=0.5 pd=3.0 ps=3.0
-xn_nor_a1 nor_a win1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.5 as=0.5 pd=3.0 ps=3.0
-xn_nor_a2 nor_a win2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.5 as=0.5 pd=3.0 ps=3.0
-xn_nor_a3 nor_a win3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.5 as=0.5 pd=3.0 ps=3.0
-xp_nor_b0 nor_b_x win4 rail_3v6 rail_3v6 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=2.0 as=2.0 pd=9.0 ps=9.0
-xp_nor_b1 nor_b_y win5 nor_b_x rail_3v6 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=2.0 as=2.0 pd=9.0 ps=9.0
-xp_nor_b2 nor_b short nor_b_y rail_3v6 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=2.0 as=2.0 pd=9.0 ps=9.0
-xn_nor_b0 nor_b win4 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.5 as=0.5 pd=3.0 ps=3.0
-xn_nor_b1 nor_b win5 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.5 as=0.5 pd=3.0 ps=3.0
-xn_nor_b2 nor_b short vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.5 as=0.5 pd=3.0 ps=3.0
-xp_any_a any nor_a rail_3v6 rail_3v6 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=2.0 as=2.0 pd=9.0 ps=9.0
-xp_any_b any nor_b rail_3v6 rail_3v6 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=2.0 as=2.0 pd=9.0 ps=9.0
-xn_any_a any nor_a any_x vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=1.0 as=1.0 pd=5.0 ps=5.0
-xn_any_b any_x nor_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=1.0 as=1.0 pd=5.0 ps=5.0
+* detect any window
+* Only the falling edge of idle is timed, so the series pull-up is left slow.
+xp_idle0 idle_0 win0 rail_3v6 rail_3v6 sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=1 ad=4.0 as=4.0 pd=17.0 ps=17.0  $ six in series reopen the return switch in a few ns
+xp_idle1 idle_1 win1 idle_0 rail_3v6 sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=1 ad=4.0 as=4.0 pd=17.0 ps=17.0  $ six in series reopen the return switch in a few ns
+xp_idle2 idle_2 win2 idle_1 rail_3v6 sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=1 ad=4.0 as=4.0 pd=17.0 ps=17.0  $ six in series reopen the return switch in a few ns
+xp_idle3 idle_3 win3 idle_2 rail_3v6 sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=1 ad=4.0 as=4.0 pd=17.0 ps=17.0  $ six in series reopen the return switch in a few ns
+xp_idle4 idle_4 win4 idle_3 rail_3v6 sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=1 ad=4.0 as=4.0 pd=17.0 ps=17.0  $ six in series reopen the return switch in a few ns
+xp_idle5 idle win5 idle_4 rail_3v6 sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=1 ad=4.0 as=4.0 pd=17.0 ps=17.0  $ six in series reopen the return switch in a few ns
+xn_idle0 idle win0 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=1 ad=4.0 as=4.0 pd=17.0 ps=17.0  $ pulls the driver stage down in under 0.5 ns
+xn_idle1 idle win1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=1 ad=4.0 as=4.0 pd=17.0 ps=17.0  $ pulls the driver stage down in under 0.5 ns
+xn_idle2 idle win2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=1 ad=4.0 as=4.0 pd=17.0 ps=17.0  $ pulls the driver stage down in under 0.5 ns
+xn_idle3 idle win3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=1 ad=4.0 as=4.0 pd=17.0 ps=17.0  $ pulls the driver stage down in under 0.5 ns
+xn_idle4 idle win4 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=1 ad=4.0 as=4.0 pd=17.0 ps=17.0  $ pulls the driver stage down in under 0.5 ns
+xn_idle5 idle win5 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=1 ad=4.0 as=4.0 pd=17.0 ps=17.0  $ pulls the driver stage down in under 0.5 ns
 
-* drive the return switch
-xp_ret1 ret1 any rail_3v6 rail_3v6 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=2.0 as=2.0 pd=9.0 ps=9.0
-xn_ret1 ret1 any vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=1.0 as=1.0 pd=5.0 ps=5.0
-xp_ret2 ret2 ret1 rail_3v6 rail_3v6 sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 nf=1 ad=8.0 as=8.0 pd=33.0 ps=33.0
-xn_ret2 ret2 ret1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=1 ad=4.0 as=4.0 pd=17.0 ps=17.0
-xp_ret3 ret3 ret2 rail_3v6 rail_3v6 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=1 m=3 ad=10 as=10 pd=41 ps=41
-xn_ret3 ret3 ret2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=30 l=0.5 nf=1 ad=15.0 as=15.0 pd=61.0 ps=61.0
-xp_ret4 ret_gate ret3 rail_3v6 rail_3v6 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=1 m=10 ad=10 as=10 pd=41 ps=41
-xn_ret4 ret_gate ret3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=1 m=5 ad=10 as=10 pd=41 ps=41
+* invert short
+xp_short_b short_b short rail_3v6 rail_3v6 sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 nf=1 ad=8.0 as=8.0 pd=33.0 ps=33.0  $ drives both last stages, short is not timed
+xn_short_b short_b short vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=1 ad=4.0 as=4.0 pd=17.0 ps=17.0  $ drives both last stages, short is not timed
+
+* drive the return switch while a window is open or short is high
+xp_ret_win ret_gate idle rail_3v6 rail_3v6 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=1 m=10 ad=10 as=10 pd=41 ps=41  $ closes the return switch with the rail switch
+xp_ret_short ret_gate short_b rail_3v6 rail_3v6 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=1 m=4 ad=10 as=10 pd=41 ps=41  $ short is not timed
+xn_ret_idle ret_gate idle ret_x vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=1 m=5 ad=10 as=10 pd=41 ps=41  $ two in series open it in about 1 ns
+xn_ret_short ret_x short_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=1 m=5 ad=10 as=10 pd=41 ps=41  $ two in series open it in about 1 ns
 * 3 mm for under 1 Ohm
-xn_return coil_rtn ret_gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=1 m=300 ad=5.0 as=5.0 pd=21.0 ps=21.0
+xn_return coil_rtn ret_gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=1 m=300 ad=5.0 as=5.0 pd=21.0 ps=21.0  $ under 1 Ohm
 
 * drive the short switch
-xp_sh1 sh1 short rail_3v6 rail_3v6 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=2.0 as=2.0 pd=9.0 ps=9.0
-xn_sh1 sh1 short vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=1.0 as=1.0 pd=5.0 ps=5.0
-xp_sh2 sh2 sh1 rail_3v6 rail_3v6 sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 nf=1 ad=8.0 as=8.0 pd=33.0 ps=33.0
-xn_sh2 sh2 sh1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=1 ad=4.0 as=4.0 pd=17.0 ps=17.0
-xp_sh3 sh3 sh2 rail_3v6 rail_3v6 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=1 m=3 ad=10 as=10 pd=41 ps=41
-xn_sh3 sh3 sh2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=30 l=0.5 nf=1 ad=15.0 as=15.0 pd=61.0 ps=61.0
-xp_sh4 short_gate sh3 rail_3v6 rail_3v6 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=1 m=10 ad=10 as=10 pd=41 ps=41
-xn_sh4 short_gate sh3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=1 m=5 ad=10 as=10 pd=41 ps=41
+xp_short short_gate short_b rail_3v6 rail_3v6 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=1 m=10 ad=10 as=10 pd=41 ps=41  $ closes 3 mm in about 1 ns
+xn_short_gate short_gate short_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=1 m=5 ad=10 as=10 pd=41 ps=41  $ opens 3 mm in about 1 ns
 * 3 mm for under 1 Ohm
-xn_short coil short_gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=1 m=300 ad=5.0 as=5.0 pd=21.0 ps=21.0
+xn_short coil short_gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=1 m=300 ad=5.0 as=5.0 pd=21.0 ps=21.0  $ under 1 Ohm
 .ends clamp

@@ -28,7 +28,8 @@ module sequencer (
     localparam logic [2:0] RAIL_3V6 = 3'd5;
     localparam logic [2:0] RETURN_POSITION = 3'd3;
 
-    // The timers stop at the first value that passes every comparison made on them
+    // Stop each timer at the lowest value that passes every comparison made on it.
+    // Its clock can then stay gated for the rest of the cycle.
     localparam logic [3:0] SETTLE_LIMIT = 4'(SETTLE_CLOCKS - 1);
     localparam logic [4:0] HALF_LIMIT = 5'(LAST_MEASURE_START + 1);
 
@@ -124,7 +125,11 @@ module sequencer (
     end
 
     // Step and switch the electrode
-    clock_gate step_gate (.clk, .enable(resetting | start_accept | step_due | (dead_count != 2'd0)), .gated_clk(step_clk));
+    logic step_active;
+
+    assign step_active = start_accept | step_due | (dead_count != 2'd0);
+
+    clock_gate step_gate (.clk, .enable(resetting | step_active), .gated_clk(step_clk));
 
     always_ff @(posedge step_clk) begin
         if (start_accept)
@@ -479,18 +484,18 @@ module sequencer (
 
     // Service state, outputs and window
     logic control_clk;
+    logic control_change;
     logic reads_fire;
 
-    // Keep the gate open wherever fire is read, so that no gate latch waits on the first synchroniser stage
+    // Keep the gate open in every state that reads fire_meta, so that the first
+    // synchroniser stage never decides whether the clock runs.
     assign reads_fire = state == LATCH || state == TIMED || state == BLEED_WAIT || state == ARMED;
 
-    clock_gate control_gate (
-        .clk,
-        .enable(resetting || reads_fire ||
-                {state_next, latch_clk_next, arm_next, dir_next, short_next, list_index_next, rail_next, surplus_next, window_count_next} !=
-                {state, latch_clk, arm, dir, short, list_index, rail, surplus, window_count}),
-        .gated_clk(control_clk)
-    );
+    assign control_change = {state_next, latch_clk_next, arm_next, dir_next, short_next,
+                             list_index_next, rail_next, surplus_next, window_count_next} !=
+                            {state, latch_clk, arm, dir, short, list_index, rail, surplus, window_count};
+
+    clock_gate control_gate (.clk, .enable(resetting | reads_fire | control_change), .gated_clk(control_clk));
 
     always_ff @(posedge control_clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -518,8 +523,11 @@ module sequencer (
 
     // Tap and reference selects
     logic select_clk;
+    logic select_change;
 
-    clock_gate select_gate (.clk, .enable(resetting || tap_next != tap_sel || ref_next != ref_sel), .gated_clk(select_clk));
+    assign select_change = tap_next != tap_sel || ref_next != ref_sel;
+
+    clock_gate select_gate (.clk, .enable(resetting | select_change), .gated_clk(select_clk));
 
     always_ff @(posedge select_clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -533,12 +541,11 @@ module sequencer (
 
     // Settle and half-cycle timers
     logic timer_clk;
+    logic timer_change;
 
-    clock_gate timer_gate (
-        .clk,
-        .enable(resetting || {settle_next, half_count_next, measured_next} != {settle, half_count, measured}),
-        .gated_clk(timer_clk)
-    );
+    assign timer_change = {settle_next, half_count_next, measured_next} != {settle, half_count, measured};
+
+    clock_gate timer_gate (.clk, .enable(resetting | timer_change), .gated_clk(timer_clk));
 
     always_ff @(posedge timer_clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -573,12 +580,11 @@ module sequencer (
 
     // Service history of each rail
     logic history_clk;
+    logic history_change;
 
-    clock_gate history_gate (
-        .clk,
-        .enable(resetting || history_write && (history_extra != extra[rail] || history_service != last_service[rail])),
-        .gated_clk(history_clk)
-    );
+    assign history_change = history_write && (history_extra != extra[rail] || history_service != last_service[rail]);
+
+    clock_gate history_gate (.clk, .enable(resetting | history_change), .gated_clk(history_clk));
 
     always_ff @(posedge history_clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -594,8 +600,11 @@ module sequencer (
 
     // Slots of the surplus short
     logic slot_clk;
+    logic slot_active;
 
-    clock_gate slot_gate (.clk, .enable(resetting || state == SHORTED || (state == SHORT_WAIT && phase_fall)), .gated_clk(slot_clk));
+    assign slot_active = state == SHORTED || (state == SHORT_WAIT && phase_fall);
+
+    clock_gate slot_gate (.clk, .enable(resetting | slot_active), .gated_clk(slot_clk));
 
     always_ff @(posedge slot_clk) begin
         if (state == SHORT_WAIT) begin

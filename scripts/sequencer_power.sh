@@ -6,11 +6,12 @@ out=build/power
 cells=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd
 liberty=$cells/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 mkdir -p $out
+sources=$(make -s print-rtl)
 
 # Synthesise onto sky130_fd_sc_hd
 echo "sequencer_power: synthesising rtl/sequencer.sv"
 yosys -q -l $out/synth.log -p "
-  read_slang rtl/clock_gate.sv rtl/sequencer.sv rtl/sequencer_cosim.sv --top sequencer_cosim
+  read_slang $sources --top sequencer_cosim
   synth -flatten -top sequencer_cosim
   dfflibmap -liberty $liberty
   abc -liberty $liberty

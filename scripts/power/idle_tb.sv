@@ -5,17 +5,31 @@ module idle_tb;
   reg rst_n = 0;
   reg phase = 1;
   reg fire = 0;
+  reg [15:0] step_ticks = 16'd16667;
+  reg [0:22] in;
   wire below;
-  wire [28:0] out;
+  wire [0:28] out;
 
-  // Every rail inside its band: service taps read above vref, bleed taps below
-  assign below = |out[11:6];
+  // Keep every rail in its band: service taps read above vref, bleed taps below
+  assign below = |out[6:11];
 
-  sequencer_cosim dut (.in({below, phase, fire, 16'd16667, 1'b0, 1'b0, rst_n, clk}), .out(out));
+  // Pack the wrapper's ascending input vector
+  always @* begin
+    in[0] = clk;
+    in[1] = rst_n;
+    in[2] = 1'b0;
+    in[3] = 1'b0;
+    for (int k = 0; k < 16; k++) in[4 + k] = step_ticks[k];
+    in[20] = fire;
+    in[21] = phase;
+    in[22] = below;
+  end
+
+  sequencer_cosim dut (.in(in), .out(out));
 
   always #50 clk = ~clk;
 
-  // Coil at 125 kHz: phase high in the negative half, fire high above the rail
+  // Model the coil at 125 kHz: phase high in the negative half, fire high above the rail
   always #4000 phase = ~phase;
   always @(phase) fire <= #1500 ~phase;
 
