@@ -105,6 +105,8 @@ save v(coil) v(coil_rtn) i(vrtn) v(rail_0v6) v(rail_1v2) v(rail_1v8) v(rail_2v4)
 tran 1n 57u 0 4n uic
 
 * delay per rail
+* A $& substitution keeps six digits, so a crossing search ends 20 ns after the switch starts
+* to turn on, which keeps a crossing that falls within that rounding.
 let worst = 0
 let first = 1
 meas tran start0 when v(gate_n0)=0.36 rise=1 from=48u to=56u
@@ -117,7 +119,8 @@ meas tran level0 find v(rail_0v6) at=$&start0
 if coil0 < level0
   let cross0 = start0 + (level0 - coil0)/slope0
 else
-  meas tran cross0 when v(coil)=$&level0 rise=1 from=48u to=$&start0
+  let limit0 = start0 + 20n
+  meas tran cross0 when v(coil)=$&level0 rise=1 from=48u to=$&limit0
 end
 let delay_r0_ns = (on0 - cross0)*1e9
 print delay_r0_ns
@@ -134,7 +137,8 @@ meas tran level1 find v(rail_1v2) at=$&start1
 if coil1 < level1
   let cross1 = start1 + (level1 - coil1)/slope1
 else
-  meas tran cross1 when v(coil)=$&level1 rise=1 from=40u to=$&start1
+  let limit1 = start1 + 20n
+  meas tran cross1 when v(coil)=$&level1 rise=1 from=40u to=$&limit1
 end
 let delay_r1_ns = (on1 - cross1)*1e9
 print delay_r1_ns
@@ -151,7 +155,8 @@ meas tran level2 find v(rail_1v8) at=$&start2
 if coil2 < level2
   let cross2 = start2 + (level2 - coil2)/slope2
 else
-  meas tran cross2 when v(coil)=$&level2 rise=1 from=32u to=$&start2
+  let limit2 = start2 + 20n
+  meas tran cross2 when v(coil)=$&level2 rise=1 from=32u to=$&limit2
 end
 let delay_r2_ns = (on2 - cross2)*1e9
 print delay_r2_ns
@@ -168,7 +173,8 @@ meas tran level3 find v(rail_2v4) at=$&start3
 if coil3 < level3
   let cross3 = start3 + (level3 - coil3)/slope3
 else
-  meas tran cross3 when v(coil)=$&level3 rise=1 from=24u to=$&start3
+  let limit3 = start3 + 20n
+  meas tran cross3 when v(coil)=$&level3 rise=1 from=24u to=$&limit3
 end
 let delay_r3_ns = (on3 - cross3)*1e9
 print delay_r3_ns
@@ -185,7 +191,8 @@ meas tran level4 find v(rail_3v0) at=$&start4
 if coil4 < level4
   let cross4 = start4 + (level4 - coil4)/slope4
 else
-  meas tran cross4 when v(coil)=$&level4 rise=1 from=16u to=$&start4
+  let limit4 = start4 + 20n
+  meas tran cross4 when v(coil)=$&level4 rise=1 from=16u to=$&limit4
 end
 let delay_r4_ns = (on4 - cross4)*1e9
 print delay_r4_ns
@@ -202,7 +209,8 @@ meas tran level5 find v(rail_3v6) at=$&start5
 if coil5 < level5
   let cross5 = start5 + (level5 - coil5)/slope5
 else
-  meas tran cross5 when v(coil)=$&level5 rise=1 from=8u to=$&start5
+  let limit5 = start5 + 20n
+  meas tran cross5 when v(coil)=$&level5 rise=1 from=8u to=$&limit5
 end
 let delay_r5_ns = (on5 - cross5)*1e9
 print delay_r5_ns

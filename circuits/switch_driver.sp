@@ -36,7 +36,7 @@ xp_fresh_arm fresh arm rail_3v6 rail_3v6 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 
 xp_fresh_sel fresh sel rail_3v6 rail_3v6 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.5 as=0.5 pd=3.0 ps=3.0  $ recharges 3.6 pF within a clock period, beats the hold device
 xc_shot fresh vss sky130_fd_pr__cap_mim_m3_1 w=42 l=42  $ 3.6 pF
 xr_shot fresh shot vss sky130_fd_pr__res_high_po_0p35 l=425  $ 0.4 MOhm takes fresh to the inverter threshold in 1.2 us
-xn_shot shot window vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.5 as=0.5 pd=3.0 ps=3.0  $ a few kOhm against 0.5 MOhm
+xn_shot shot window vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.5 as=0.5 pd=3.0 ps=3.0  $ a few kOhm against 0.4 MOhm
 xn_hold fresh timeout vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=2 nf=1 ad=0.25 as=0.25 pd=2.0 ps=2.0  $ weak so the recharge wins
 * long devices limit the crowbar current on the slow ramp
 xp_timeout timeout fresh rail_3v6 rail_3v6 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 nf=1 ad=1.0 as=1.0 pd=5.0 ps=5.0  $ long to limit crowbar current
