@@ -48,8 +48,8 @@ rsel9 sel_drive9 sel9 1k
 rsel10 sel_drive10 sel10 1k
 rsel11 sel_drive11 sel11 1k
 
-* latch clock, one rising edge at 2 ns
-vclk clk_drive 0 pulse(0 {vdd} 2n 200p 200p 50n 100n)
+* latch clock, first rising edge at 2 ns, then every 200 ns as in the sequencer
+vclk clk_drive 0 pulse(0 {vdd} 2n 200p 200p 100n 200n)
 rclk clk_drive clk 1k
 
 * measurement path
@@ -200,6 +200,48 @@ foreach k 0 1 2 3 4 5
   alter vsel$&bleed_select dc = 0
 end
 
+* check decisions in sequence
+* Each search step above starts from a fresh operating point. The sequencer clocks the latch
+* on the service tap and 200 ns later on the bleed tap, so repeat that here with the rail just
+* inside its band at each end, where the expected answers alternate.
+let sequence_faults = 0
+let margin = 0.004
+foreach k 0 1 2 3 4 5
+  let bleed_select = $k+6
+  alter vsel$k pulse = [ $&vdd_level 0 102n 200p 200p 200n 1 ]
+  alter vsel$&bleed_select pulse = [ 0 $&vdd_level 102n 200p 200p 200n 1 ]
+  let near = vector(2)
+  let near[0] = service[$k]*(1+margin)
+  let near[1] = bleed[$k]*(1-margin)
+  foreach side 0 1
+    let level = near[$side]
+    alter vr$k dc = $&level
+    tran 50p 450n
+    meas tran first find v(below) at=95n
+    meas tran second find v(below) at=295n
+    meas tran third find v(below) at=445n
+    if first > 0.3*vdd_level
+      echo "rail $k, first service decision reads below at $&level V"
+      let sequence_faults = sequence_faults+1
+    end
+    if second < 0.7*vdd_level
+      echo "rail $k, bleed decision reads not below at $&level V"
+      let sequence_faults = sequence_faults+1
+    end
+    if third > 0.3*vdd_level
+      echo "rail $k, second service decision reads below at $&level V"
+      let sequence_faults = sequence_faults+1
+    end
+    destroy all
+  end
+  alter vsel$k pulse = [ 0 0 0 200p 200p 1n 2n ]
+  alter vsel$&bleed_select pulse = [ 0 0 0 200p 200p 1n 2n ]
+  let middle = rail_target[$k]
+  alter vr$k dc = $&middle
+  echo "rail $k checked in sequence"
+end
+let faults = faults+sequence_faults
+
 * report
 let error = abs(service-rail_target)/rail_target*100
 let error_pct = vecmax(error)
@@ -226,7 +268,7 @@ let kick_out_mv = vecmax(kick_out)
 let kick_ref_mv = vecmax(kick_ref)
 print th_r0_v th_r1_v th_r2_v th_r3_v th_r4_v th_r5_v
 print bleed_r0_v bleed_r1_v bleed_r2_v bleed_r3_v bleed_r4_v bleed_r5_v
-print band_min_mv band_max_mv kick_out_mv kick_ref_mv faults undecided
+print band_min_mv band_max_mv kick_out_mv kick_ref_mv faults undecided sequence_faults
 print kick_mv
 print error_pct
 .endc

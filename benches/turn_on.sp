@@ -1,8 +1,5 @@
 KIERS turn-on delay, fills on six rails
-.include ../circuits/clamp.sp
-.include ../circuits/comparator.sp
-.include ../circuits/rail_switch.sp
-.include ../circuits/switch_driver.sp
+.include ../circuits/kiers_rails.sp
 
 .param vdd=1.8 vcoil=4.5
 .param omega={2*3.14159265*125e3}
@@ -10,9 +7,10 @@ KIERS turn-on delay, fills on six rails
 * The well diodes hold the coil near 4.2 V, so the expected crossing uses that peak.
 .param peak={min(vcoil, 4.2)}
 
-* logic supply, unused until the level shifters are in the deck
+* logic supply and 0.6 V reference with its source impedance
 vvdd vdd 0 {vdd}
-rvdd vdd 0 1meg
+vvref vref_source 0 0.6
+rvref vref_source vref 10k
 
 * coil tank, started at the negative peak
 vemf emf coil_rtn sin(0 {vcoil/20} 125k 0 0 0)
@@ -29,43 +27,17 @@ crail_2v4 rail_2v4 0 1u
 crail_3v0 rail_3v0 0 1u
 crail_3v6 rail_3v6 0 1u
 
-* rectifier front end
-xclamp coil clamp_rtn window0 window1 window2 window3 window4 window5 short rail_3v6 0 clamp
-xcomparator coil ref out outb rail_3v6 0 comparator
-xdriver0 arm_in sel0_in dir_in out outb gate_n0 gate_p0 window0 rail_3v6 0 switch_driver
-xswitch0 coil rail_0v6 gate_n0 gate_p0 rail_3v6 0 rail_switch
-xdriver1 arm_in sel1_in dir_in out outb gate_n1 gate_p1 window1 rail_3v6 0 switch_driver
-xswitch1 coil rail_1v2 gate_n1 gate_p1 rail_3v6 0 rail_switch
-xdriver2 arm_in sel2_in dir_in out outb gate_n2 gate_p2 window2 rail_3v6 0 switch_driver
-xswitch2 coil rail_1v8 gate_n2 gate_p2 rail_3v6 0 rail_switch
-xdriver3 arm_in sel3_in dir_in out outb gate_n3 gate_p3 window3 rail_3v6 0 switch_driver
-xswitch3 coil rail_2v4 gate_n3 gate_p3 rail_3v6 0 rail_switch
-xdriver4 arm_in sel4_in dir_in out outb gate_n4 gate_p4 window4 rail_3v6 0 switch_driver
-xswitch4 coil rail_3v0 gate_n4 gate_p4 rail_3v6 0 rail_switch
-xdriver5 arm_in sel5_in dir_in out outb gate_n5 gate_p5 window5 rail_3v6 0 switch_driver
-xswitch5 coil rail_3v6 gate_n5 gate_p5 rail_3v6 0 rail_switch
+* rail generator, commanded by the bench in place of the sequencer
+xrails coil clamp_rtn rail_0v6 rail_1v2 rail_1v8 rail_2v4 rail_3v0 rail_3v6 vref vdd 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 sel0_in sel1_in sel2_in sel3_in sel4_in sel5_in arm_in dir_in short
++ phase fire below kiers_rails
 
-* wire-load estimates
-cwire_out out 0 60f
-cwire_outb outb 0 60f
-cwire_ref ref 0 30f
+* next stage of phase, fire and below, the sequencer's input bridges and wiring
+cwire_phase phase 0 10f
+cwire_fire fire 0 10f
+cwire_below below 0 10f
 
-* Reference mux stand-in. Each leg is a small transmission gate of a few kOhm
-* and will be replaced by ref_mux when that block is in the deck.
-.subckt mux_leg rail ref sel rail_3v6 vss
-xn ref sel rail vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=1 as=1 pd=5 ps=5
-xp ref sel_b rail rail_3v6 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=2 as=2 pd=9 ps=9
-xinv_p sel_b sel rail_3v6 rail_3v6 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=1 as=1 pd=5 ps=5
-xinv_n sel_b sel vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.5 as=0.5 pd=3 ps=3
-.ends mux_leg
-xmux0 rail_0v6 ref sel0_in rail_3v6 0 mux_leg
-xmux1 rail_1v2 ref sel1_in rail_3v6 0 mux_leg
-xmux2 rail_1v8 ref sel2_in rail_3v6 0 mux_leg
-xmux3 rail_2v4 ref sel3_in rail_3v6 0 mux_leg
-xmux4 rail_3v0 ref sel4_in rail_3v6 0 mux_leg
-xmux5 rail_3v6 ref sel5_in rail_3v6 0 mux_leg
-
-* Sequencer stand-ins at rail_3v6 level through 1 kOhm. The rails are filled
+* Sequencer stand-ins at vdd level through 1 kOhm. The rails are filled
 * from the top down, one a cycle, because each fill drains the tank and the
 * high rails need it full. Arm rises at the negative peak and falls a fixed
 * time after the expected crossing.
@@ -74,25 +46,25 @@ rdir dir dir_in 1k
 vshort short_src 0 0
 rshort short_src short 1k
 varm arm 0 pwl(0 0
-+ 8u 0 {8e-6+200e-12} 3.6 {10e-6+asin(3.6/peak)/omega+hold} 3.6 {10e-6+asin(3.6/peak)/omega+hold+200e-12} 0
-+ 16u 0 {16e-6+200e-12} 3.6 {18e-6+asin(3.0/peak)/omega+hold} 3.6 {18e-6+asin(3.0/peak)/omega+hold+200e-12} 0
-+ 24u 0 {24e-6+200e-12} 3.6 {26e-6+asin(2.4/peak)/omega+hold} 3.6 {26e-6+asin(2.4/peak)/omega+hold+200e-12} 0
-+ 32u 0 {32e-6+200e-12} 3.6 {34e-6+asin(1.8/peak)/omega+hold} 3.6 {34e-6+asin(1.8/peak)/omega+hold+200e-12} 0
-+ 40u 0 {40e-6+200e-12} 3.6 {42e-6+asin(1.2/peak)/omega+hold} 3.6 {42e-6+asin(1.2/peak)/omega+hold+200e-12} 0
-+ 48u 0 {48e-6+200e-12} 3.6 {50e-6+asin(0.6/peak)/omega+hold} 3.6 {50e-6+asin(0.6/peak)/omega+hold+200e-12} 0
++ 8u 0 {8e-6+200e-12} {vdd} {10e-6+asin(3.6/peak)/omega+hold} {vdd} {10e-6+asin(3.6/peak)/omega+hold+200e-12} 0
++ 16u 0 {16e-6+200e-12} {vdd} {18e-6+asin(3.0/peak)/omega+hold} {vdd} {18e-6+asin(3.0/peak)/omega+hold+200e-12} 0
++ 24u 0 {24e-6+200e-12} {vdd} {26e-6+asin(2.4/peak)/omega+hold} {vdd} {26e-6+asin(2.4/peak)/omega+hold+200e-12} 0
++ 32u 0 {32e-6+200e-12} {vdd} {34e-6+asin(1.8/peak)/omega+hold} {vdd} {34e-6+asin(1.8/peak)/omega+hold+200e-12} 0
++ 40u 0 {40e-6+200e-12} {vdd} {42e-6+asin(1.2/peak)/omega+hold} {vdd} {42e-6+asin(1.2/peak)/omega+hold+200e-12} 0
++ 48u 0 {48e-6+200e-12} {vdd} {50e-6+asin(0.6/peak)/omega+hold} {vdd} {50e-6+asin(0.6/peak)/omega+hold+200e-12} 0
 + )
 rarm arm arm_in 1k
-vsel0 sel0 0 pwl(0 0 46.5u 0 {46.5e-6+200e-12} 3.6 54.5u 3.6 {54.5e-6+200e-12} 0)
+vsel0 sel0 0 pwl(0 0 46.5u 0 {46.5e-6+200e-12} {vdd} 54.5u {vdd} {54.5e-6+200e-12} 0)
 rsel0 sel0 sel0_in 1k
-vsel1 sel1 0 pwl(0 0 38.5u 0 {38.5e-6+200e-12} 3.6 46.5u 3.6 {46.5e-6+200e-12} 0)
+vsel1 sel1 0 pwl(0 0 38.5u 0 {38.5e-6+200e-12} {vdd} 46.5u {vdd} {46.5e-6+200e-12} 0)
 rsel1 sel1 sel1_in 1k
-vsel2 sel2 0 pwl(0 0 30.5u 0 {30.5e-6+200e-12} 3.6 38.5u 3.6 {38.5e-6+200e-12} 0)
+vsel2 sel2 0 pwl(0 0 30.5u 0 {30.5e-6+200e-12} {vdd} 38.5u {vdd} {38.5e-6+200e-12} 0)
 rsel2 sel2 sel2_in 1k
-vsel3 sel3 0 pwl(0 0 22.5u 0 {22.5e-6+200e-12} 3.6 30.5u 3.6 {30.5e-6+200e-12} 0)
+vsel3 sel3 0 pwl(0 0 22.5u 0 {22.5e-6+200e-12} {vdd} 30.5u {vdd} {30.5e-6+200e-12} 0)
 rsel3 sel3 sel3_in 1k
-vsel4 sel4 0 pwl(0 0 14.5u 0 {14.5e-6+200e-12} 3.6 22.5u 3.6 {22.5e-6+200e-12} 0)
+vsel4 sel4 0 pwl(0 0 14.5u 0 {14.5e-6+200e-12} {vdd} 22.5u {vdd} {22.5e-6+200e-12} 0)
 rsel4 sel4 sel4_in 1k
-vsel5 sel5 0 pwl(0 0 6.5u 0 {6.5e-6+200e-12} 3.6 14.5u 3.6 {14.5e-6+200e-12} 0)
+vsel5 sel5 0 pwl(0 0 6.5u 0 {6.5e-6+200e-12} {vdd} 14.5u {vdd} {14.5e-6+200e-12} 0)
 rsel5 sel5 sel5_in 1k
 
 * steady state
@@ -101,7 +73,7 @@ rsel5 sel5 sel5_in 1k
 
 .control
 set num_threads=1
-save v(coil) v(coil_rtn) i(vrtn) v(rail_0v6) v(rail_1v2) v(rail_1v8) v(rail_2v4) v(rail_3v0) v(rail_3v6) v(gate_n0) v(gate_n1) v(gate_n2) v(gate_n3) v(gate_n4) v(gate_n5)
+save v(coil) v(coil_rtn) i(vrtn) v(rail_0v6) v(rail_1v2) v(rail_1v8) v(rail_2v4) v(rail_3v0) v(rail_3v6) v(xrails.gate_n0) v(xrails.gate_n1) v(xrails.gate_n2) v(xrails.gate_n3) v(xrails.gate_n4) v(xrails.gate_n5)
 tran 1n 57u 0 4n uic
 
 * delay per rail
@@ -109,8 +81,8 @@ tran 1n 57u 0 4n uic
 * to turn on, which keeps a crossing that falls within that rounding.
 let worst = 0
 let first = 1
-meas tran start0 when v(gate_n0)=0.36 rise=1 from=48u to=56u
-meas tran on0 when v(gate_n0)=1.8 rise=1 from=48u to=56u
+meas tran start0 when v(xrails.gate_n0)=0.36 rise=1 from=48u to=56u
+meas tran on0 when v(xrails.gate_n0)=1.8 rise=1 from=48u to=56u
 meas tran coil0 find v(coil) at=$&start0
 let early0 = start0 - 10n
 meas tran coil_early0 find v(coil) at=$&early0
@@ -127,8 +99,8 @@ print delay_r0_ns
 if abs(delay_r0_ns) > worst
   let worst = abs(delay_r0_ns)
 end
-meas tran start1 when v(gate_n1)=0.36 rise=1 from=40u to=48u
-meas tran on1 when v(gate_n1)=1.8 rise=1 from=40u to=48u
+meas tran start1 when v(xrails.gate_n1)=0.36 rise=1 from=40u to=48u
+meas tran on1 when v(xrails.gate_n1)=1.8 rise=1 from=40u to=48u
 meas tran coil1 find v(coil) at=$&start1
 let early1 = start1 - 10n
 meas tran coil_early1 find v(coil) at=$&early1
@@ -145,8 +117,8 @@ print delay_r1_ns
 if abs(delay_r1_ns) > worst
   let worst = abs(delay_r1_ns)
 end
-meas tran start2 when v(gate_n2)=0.36 rise=1 from=32u to=40u
-meas tran on2 when v(gate_n2)=1.8 rise=1 from=32u to=40u
+meas tran start2 when v(xrails.gate_n2)=0.36 rise=1 from=32u to=40u
+meas tran on2 when v(xrails.gate_n2)=1.8 rise=1 from=32u to=40u
 meas tran coil2 find v(coil) at=$&start2
 let early2 = start2 - 10n
 meas tran coil_early2 find v(coil) at=$&early2
@@ -163,8 +135,8 @@ print delay_r2_ns
 if abs(delay_r2_ns) > worst
   let worst = abs(delay_r2_ns)
 end
-meas tran start3 when v(gate_n3)=0.36 rise=1 from=24u to=32u
-meas tran on3 when v(gate_n3)=1.8 rise=1 from=24u to=32u
+meas tran start3 when v(xrails.gate_n3)=0.36 rise=1 from=24u to=32u
+meas tran on3 when v(xrails.gate_n3)=1.8 rise=1 from=24u to=32u
 meas tran coil3 find v(coil) at=$&start3
 let early3 = start3 - 10n
 meas tran coil_early3 find v(coil) at=$&early3
@@ -181,8 +153,8 @@ print delay_r3_ns
 if abs(delay_r3_ns) > worst
   let worst = abs(delay_r3_ns)
 end
-meas tran start4 when v(gate_n4)=0.36 rise=1 from=16u to=24u
-meas tran on4 when v(gate_n4)=1.8 rise=1 from=16u to=24u
+meas tran start4 when v(xrails.gate_n4)=0.36 rise=1 from=16u to=24u
+meas tran on4 when v(xrails.gate_n4)=1.8 rise=1 from=16u to=24u
 meas tran coil4 find v(coil) at=$&start4
 let early4 = start4 - 10n
 meas tran coil_early4 find v(coil) at=$&early4
@@ -199,8 +171,8 @@ print delay_r4_ns
 if abs(delay_r4_ns) > worst
   let worst = abs(delay_r4_ns)
 end
-meas tran start5 when v(gate_n5)=0.36 rise=1 from=8u to=16u
-meas tran on5 when v(gate_n5)=1.8 rise=1 from=8u to=16u
+meas tran start5 when v(xrails.gate_n5)=0.36 rise=1 from=8u to=16u
+meas tran on5 when v(xrails.gate_n5)=1.8 rise=1 from=8u to=16u
 meas tran coil5 find v(coil) at=$&start5
 let early5 = start5 - 10n
 meas tran coil_early5 find v(coil) at=$&early5
@@ -221,7 +193,7 @@ let delay_abs_ns = worst
 print delay_abs_ns
 
 * charge into rail_3v6 over its window
-meas tran off5 when v(gate_n5)=1.8 fall=1 from=8u to=16u
+meas tran off5 when v(xrails.gate_n5)=1.8 fall=1 from=8u to=16u
 meas tran before5 find v(rail_3v6) at=$&start5
 let after_time = off5 + 20n
 meas tran after5 find v(rail_3v6) at=$&after_time

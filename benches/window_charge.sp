@@ -16,9 +16,9 @@ xdut coil coil_rtn rail_0v6 rail_1v2 rail_1v8 rail_2v4 rail_3v0 rail_3v6 electro
 + v(xdut.xrails.gate_n0) v(xdut.xrails.gate_n1) v(xdut.xrails.gate_n2) v(xdut.xrails.gate_n3)
 + v(xdut.xrails.gate_n4) v(xdut.xrails.gate_p5) v(coil_rtn)
 
-* Whole-channel tolerances: 0.5% relative and 0.1 mV absolute, with device bypass. The step never
-* exceeds the sequencer's 50 ns output delay, so the co-simulator is never asked to step back.
-.options bypass=1 reltol=5e-3 abstol=1e-10 vntol=1e-4 chgtol=1e-13 trtol=20
+* Whole-channel tolerances: 1% relative and 0.1 mV absolute, with KLU and device bypass. The step
+* never exceeds the sequencer's 50 ns output delay, so the co-simulator is never asked to step back.
+.options klu bypass=1 reltol=1e-2 abstol=1e-10 vntol=1e-4 chgtol=1e-13
 
 .control
 tran 10n 200u 0 50n

@@ -333,6 +333,7 @@ module sequencer_tb;
         check("rail_2v4 filled after the short", ref_sel[3] && !dir);
         check("rail_3v6 never bled through its switch", arms_3v6_bleed == 0);
 
+        $display("directed_failures = %0d", failed);
         $display("%0d passed, %0d failed", passed, failed);
         $finish;
     end
@@ -342,6 +343,7 @@ module sequencer_tb;
         #5ms;
         $display("timeout");
         failed++;
+        $display("directed_failures = %0d", failed);
         $display("%0d passed, %0d failed", passed, failed);
         $finish;
     end

@@ -50,3 +50,57 @@ The first whole-channel deck took 82 s of CPU for 20 us (about 1,300 time points
 tolerances for the whole-channel decks (0.5% relative, device bypass), simpler level shifters and
 electrode switch drivers, and the bounded step above brought it down; the README records what the
 pulse deck now takes.
+
+## Rails filled bottom-up starved the 3.6 V rail
+In the turn-on bench, with the rails filled from rail_0v6 upward, rail_3v6 never fired at a 4.0 V peak.
+Each fill drains the tank, which needs about 51 us to recover, so the coil no longer reached 3.6 V. The
+bench fills from the top rail down.
+
+## Expected crossing taken from the open-circuit peak
+At a 5.0 V peak the bench's arm, timed from the open-circuit peak, fell 75 ns after the real 3.6 V
+crossing, because the well diodes hold the coil near 4.2 V. The bench times arm from a peak of
+min(vcoil, 4.2 V).
+
+## One-shot twice too long
+The first one-shot lasted 2.2 us, not 1.2 us, because res_high_po_0p35 is about 0.94 kOhm/um, twice
+what was assumed. The resistor was shortened.
+
+## Comparator self-bias loop with 41 degrees of margin
+The bias node (about 20 fF) sat too close to the poles at the tail nodes. A 33 fF MIM capacitor on the
+bias node gives 62 degrees.
+
+## Comparator too slow with small inputs
+With 5/5 um inputs and 4 um tails the branches carried about 3 uA and crossing to out took 46 to 59 ns.
+Inputs of 10/2.5 um and 2 um tails bring it within budget.
+
+## Sweep drove the coil input negative
+The first comparator sweep read 16 uA of supply because its linear ramp drove the coil input to -1.5 V,
+which the clamped coil never reaches. The sweep uses a half sine from a held 0 V.
+
+## Start-up measure with no crossing
+comparator_startup printed nothing when the current was already settled, because a `meas when` fails
+without a crossing. The last time outside the band is computed from the vectors instead.
+
+## Return switch late against the rail switch
+In the slimmer clamp the return switch's gate reached half swing 0.17 ns after gate_n. Wider NOR6
+pull-downs and a wider NAND pull-up bring it between gate_n and gate_p.
+
+## Crossing search cut short by rounding
+At ff and 5.0 V the turn-on bench found no crossing on one rail, because a `$&` substitution rounds the
+search's end to six digits and the switch had turned on within picoseconds of the crossing. The search
+now ends 20 ns after the switch starts to turn on.
+
+## Idle activity bench clocked on the wrong bit
+The sequencer's idle power bench drove the d_cosim wrapper as if its vectors descended, so the clock
+reached the below input and the estimate was OpenSTA's default activity (67 uW). With the bits in the
+wrapper's order and the clock gates, the estimate is 14.1 uW.
+
+## Sequencer clocks free-running
+The first sequencer had 162 flip-flops on the free 10 MHz clock, about 57 uW of clock-pin power
+against a 25 uW budget. Nine clock gates and dropped resets leave six synchroniser flops on the free
+clock.
+
+## False surplus shorts at a 4.0 V peak
+In the first quiescent run rail_3v6 fell from 3.605 V to 3.33 V in 1 ms and the row read 1,155 uW. The
+StrongARM read the bleed taps of in-band rails as above their thresholds, so the sequencer shorted the
+coil as if rail_3v6 were in surplus, and the coil never again reached 3.6 V to refill it.
