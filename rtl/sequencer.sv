@@ -249,7 +249,9 @@ module sequencer (
     endfunction
 
     assign slot_rail     = slot_odd ? slot_other : RAIL_3V6;
-    assign fill_extra    = lengthen(extra[rail], last_service[rail], FILL);
+    // Keep rail_3v6's fills at the shortest window. At a low coil peak its crossing lies near the
+    // top of the swing, where a longer window outlasts the tank current and hands charge back.
+    assign fill_extra    = (rail == RAIL_3V6) ? 3'd0 : lengthen(extra[rail], last_service[rail], FILL);
     assign bleed_extra   = lengthen(extra[rail], last_service[rail], BLEED);
     assign queued_rail   = queue[list_index[0]];
     assign more_rails    = list_index != 2'd2 && half_count <= 5'(LAST_MEASURE_START);

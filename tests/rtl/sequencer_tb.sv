@@ -251,8 +251,6 @@ module sequencer_tb;
         $display("timed fill of an empty rail_0v6");
         offset = 1e-3;
         rail[0] = 0.0;
-        wait (!phase);
-        wait (phase);
         @(posedge arm);
         #1;
         $sformat(detail, "(%0.0f ns after the fall of phase)", arm_rise - phase_fall_at);
