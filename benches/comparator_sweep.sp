@@ -22,12 +22,13 @@ rref rail_src ref 3k
 xcomparator coil ref out outb rail_3v6 0 comparator
 
 * next stage: six idle drivers
-xdriver0 0 0 0 out outb gate_n0 gate_p0 window0 rail_3v6 0 switch_driver
-xdriver1 0 0 0 out outb gate_n1 gate_p1 window1 rail_3v6 0 switch_driver
-xdriver2 0 0 0 out outb gate_n2 gate_p2 window2 rail_3v6 0 switch_driver
-xdriver3 0 0 0 out outb gate_n3 gate_p3 window3 rail_3v6 0 switch_driver
-xdriver4 0 0 0 out outb gate_n4 gate_p4 window4 rail_3v6 0 switch_driver
-xdriver5 0 0 0 out outb gate_n5 gate_p5 window5 rail_3v6 0 switch_driver
+* With no coil in this bench the drivers' vmax sits on rail_3v6
+xdriver0 0 0 0 out outb gate_n0 gate_p0 window0 rail_3v6 rail_3v6 0 switch_driver
+xdriver1 0 0 0 out outb gate_n1 gate_p1 window1 rail_3v6 rail_3v6 0 switch_driver
+xdriver2 0 0 0 out outb gate_n2 gate_p2 window2 rail_3v6 rail_3v6 0 switch_driver
+xdriver3 0 0 0 out outb gate_n3 gate_p3 window3 rail_3v6 rail_3v6 0 switch_driver
+xdriver4 0 0 0 out outb gate_n4 gate_p4 window4 rail_3v6 rail_3v6 0 switch_driver
+xdriver5 0 0 0 out outb gate_n5 gate_p5 window5 rail_3v6 rail_3v6 0 switch_driver
 cgate_n0 gate_n0 0 1p
 cgate_n1 gate_n1 0 1p
 cgate_n2 gate_n2 0 1p

@@ -13,9 +13,10 @@ xdut coil coil_rtn rail_0v6 rail_1v2 rail_1v8 rail_2v4 rail_3v0 rail_3v6 electro
 
 .save v(rail_0v6) v(rail_1v2) v(rail_1v8) v(rail_2v4) v(rail_3v0) v(rail_3v6)
 
-* Whole-channel tolerances: 1% relative and 0.1 mV absolute, with KLU and device bypass. The step
-* never exceeds the sequencer's 50 ns output delay, so the co-simulator is never asked to step back.
-.options klu bypass=1 reltol=1e-2 abstol=1e-10 vntol=1e-4 chgtol=1e-13
+* Whole-channel tolerances: 1% relative and 0.1 mV absolute, with KLU. Device bypass stays off,
+* because it let a switch driver's latch set without its condition. The step never exceeds the
+* sequencer's 50 ns output delay, so the co-simulator is never asked to step back.
+.options klu reltol=1e-2 abstol=1e-10 vntol=1e-4 chgtol=1e-13
 
 .control
 tran 20n 2.001m 0 50n

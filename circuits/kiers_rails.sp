@@ -2,6 +2,7 @@
 .include clamp.sp
 .include rail_switch.sp
 .include switch_driver.sp
+.include gate_supply.sp
 .include comparator.sp
 .include ref_mux.sp
 .include ladder.sp
@@ -18,18 +19,20 @@
 xclamp coil coil_rtn win0 win1 win2 win3 win4 win5 short_h rail_3v6 vss clamp
 
 * rail switches and their drivers
+* Off switches hold gate_p at vmax, because the coil peaks above rail_3v6.
+xsupply coil rail_3v6 vmax vss gate_supply
 xsw0 coil rail_0v6 gate_n0 gate_p0 rail_3v6 vss rail_switch
 xsw1 coil rail_1v2 gate_n1 gate_p1 rail_3v6 vss rail_switch
 xsw2 coil rail_1v8 gate_n2 gate_p2 rail_3v6 vss rail_switch
 xsw3 coil rail_2v4 gate_n3 gate_p3 rail_3v6 vss rail_switch
 xsw4 coil rail_3v0 gate_n4 gate_p4 rail_3v6 vss rail_switch
 xsw5 coil rail_3v6 gate_n5 gate_p5 rail_3v6 vss rail_switch
-xdrv0 arm_h sel_h0 dir_h out outb gate_n0 gate_p0 win0 rail_3v6 vss switch_driver
-xdrv1 arm_h sel_h1 dir_h out outb gate_n1 gate_p1 win1 rail_3v6 vss switch_driver
-xdrv2 arm_h sel_h2 dir_h out outb gate_n2 gate_p2 win2 rail_3v6 vss switch_driver
-xdrv3 arm_h sel_h3 dir_h out outb gate_n3 gate_p3 win3 rail_3v6 vss switch_driver
-xdrv4 arm_h sel_h4 dir_h out outb gate_n4 gate_p4 win4 rail_3v6 vss switch_driver
-xdrv5 arm_h sel_h5 dir_h out outb gate_n5 gate_p5 win5 rail_3v6 vss switch_driver
+xdrv0 arm_h sel_h0 dir_h out outb gate_n0 gate_p0 win0 vmax rail_3v6 vss switch_driver
+xdrv1 arm_h sel_h1 dir_h out outb gate_n1 gate_p1 win1 vmax rail_3v6 vss switch_driver
+xdrv2 arm_h sel_h2 dir_h out outb gate_n2 gate_p2 win2 vmax rail_3v6 vss switch_driver
+xdrv3 arm_h sel_h3 dir_h out outb gate_n3 gate_p3 win3 vmax rail_3v6 vss switch_driver
+xdrv4 arm_h sel_h4 dir_h out outb gate_n4 gate_p4 win4 vmax rail_3v6 vss switch_driver
+xdrv5 arm_h sel_h5 dir_h out outb gate_n5 gate_p5 win5 vmax rail_3v6 vss switch_driver
 
 * coil against the selected rail
 xcmp coil ref out outb rail_3v6 vss comparator

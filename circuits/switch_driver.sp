@@ -1,5 +1,5 @@
 * Rail switch driver
-.subckt switch_driver arm sel dir out outb gate_n gate_p window rail_3v6 vss
+.subckt switch_driver arm sel dir out outb gate_n gate_p window vmax rail_3v6 vss
 
 * invert dir
 xp_dir dir_b dir rail_3v6 rail_3v6 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=1.0 as=1.0 pd=5.0 ps=5.0  $ drives two small gates, settles before arm
@@ -42,9 +42,19 @@ xn_hold fresh timeout vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=2 nf=1 ad=0.2
 xp_timeout timeout fresh rail_3v6 rail_3v6 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 nf=1 ad=1.0 as=1.0 pd=5.0 ps=5.0  $ long to limit crowbar current
 xn_timeout timeout fresh vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 nf=1 ad=0.5 as=0.5 pd=3.0 ps=3.0  $ long to limit crowbar current
 
+* shift the window up to vmax
+* The pull-up's gate must swing to vmax, which follows the coil above rail_3v6,
+* or it would leak from vmax into gate_p while the switch is closed.
+xn_shift shift window vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=2.0 as=2.0 pd=9.0 ps=9.0  $ overpowers the cross-coupled PMOS at once
+xn_shift_b shift_b gate_n1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=2.0 as=2.0 pd=9.0 ps=9.0  $ overpowers the cross-coupled PMOS at once
+xp_shift shift shift_b vmax vmax sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=1.0 as=1.0 pd=5.0 ps=5.0  $ weak so either NMOS wins
+xp_shift_b shift_b shift vmax vmax sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.5 as=0.5 pd=3.0 ps=3.0  $ weak so either NMOS wins, loads only one gate
+xp_pull pull shift vmax vmax sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 nf=1 ad=5.0 as=5.0 pd=21.0 ps=21.0  $ shuts the gate_p pull-up before the pull-down has gone far
+xn_pull pull shift vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 nf=1 ad=2.5 as=2.5 pd=11.0 ps=11.0  $ fan-out of four into the pull-up
+
 * drive gate_p
 * strong pull-down into the 5 mm PMOS gate
-xp_gate_p gate_p window rail_3v6 rail_3v6 sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=1 ad=20.0 as=20.0 pd=81.0 ps=81.0  $ opens the PMOS in a few ns
+xp_gate_p gate_p pull vmax vmax sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=1 ad=20.0 as=20.0 pd=81.0 ps=81.0  $ opens the PMOS in a few ns
 xn_gate_p gate_p window vss vss sky130_fd_pr__nfet_g5v0d10v5 w=24 l=0.5 nf=1 ad=12.0 as=12.0 pd=49.0 ps=49.0  $ closes the 5 mm PMOS in about 2 ns
 
 * drive gate_n

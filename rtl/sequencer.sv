@@ -36,7 +36,7 @@ module sequencer (
     typedef enum logic [1:0] {NONE, FILL, BLEED} service_t;
 
     typedef enum logic [3:0] {
-        IDLE, SETTLE, LATCH, BLEED_SETTLE, BLEED_LATCH,
+        IDLE, SETTLE, LATCH, FILL_CHECK, FILL_READ, BLEED_SETTLE, BLEED_LATCH, BLEED_CHECK, BLEED_READ,
         TIMED, BLEED_WAIT, ARMED, WINDOW, SHORT_WAIT, SHORTED
     } state_t;
 
@@ -328,6 +328,28 @@ module sequencer (
             LATCH: begin
                 latch_clk_next = 1'b0;
                 if (below) begin
+                    state_next = FILL_CHECK;
+                end else if (surplus) begin
+                    state_next = end_of_list(more_rails, 1'b1, phase_high);
+                end else begin
+                    tap_next    = bleed_tap(rail);
+                    settle_next = '0;
+                    state_next  = BLEED_SETTLE;
+                end
+            end
+
+            // Decide once more before any service. A StrongARM decision that fails to resolve leaves
+            // the previous tap's answer in the latch, so only two agreeing answers start a window.
+            FILL_CHECK: begin
+                latch_clk_next = 1'b1;
+                state_next     = FILL_READ;
+            end
+
+            FILL_READ: begin
+                latch_clk_next = 1'b0;
+                if (!below) begin
+                    state_next = end_of_list(more_rails, surplus, phase_high);
+                end else begin
                     // Fill, timed from phase if the comparator already reads high
                     history_write     = 1'b1;
                     history_extra     = fill_extra;
@@ -342,12 +364,6 @@ module sequencer (
                     end else begin
                         state_next = IDLE;
                     end
-                end else if (surplus) begin
-                    state_next = end_of_list(more_rails, 1'b1, phase_high);
-                end else begin
-                    tap_next    = bleed_tap(rail);
-                    settle_next = '0;
-                    state_next  = BLEED_SETTLE;
                 end
             end
 
@@ -359,6 +375,21 @@ module sequencer (
             end
 
             BLEED_LATCH: begin
+                latch_clk_next = 1'b0;
+                if (below) begin
+                    history_write = 1'b1;
+                    state_next    = end_of_list(more_rails, surplus, phase_high);
+                end else begin
+                    state_next = BLEED_CHECK;
+                end
+            end
+
+            BLEED_CHECK: begin
+                latch_clk_next = 1'b1;
+                state_next     = BLEED_READ;
+            end
+
+            BLEED_READ: begin
                 latch_clk_next = 1'b0;
                 if (below) begin
                     history_write = 1'b1;
@@ -473,7 +504,9 @@ module sequencer (
 
         // Go to the next rail of the list
         if ((state == LATCH && !below && surplus) ||
-            (state == BLEED_LATCH && (below || rail == RAIL_3V6))) begin
+            (state == FILL_READ && !below) ||
+            (state == BLEED_LATCH && below) ||
+            (state == BLEED_READ && (below || rail == RAIL_3V6))) begin
             if (more_rails) begin
                 list_index_next = list_index + 2'd1;
                 rail_next       = queued_rail;
@@ -491,7 +524,7 @@ module sequencer (
 
     // Keep the gate open in every state that reads fire_meta, so that the first
     // synchroniser stage never decides whether the clock runs.
-    assign reads_fire = state == LATCH || state == TIMED || state == BLEED_WAIT || state == ARMED;
+    assign reads_fire = state == FILL_READ || state == TIMED || state == BLEED_WAIT || state == ARMED;
 
     assign control_change = {state_next, latch_clk_next, arm_next, dir_next, short_next,
                              list_index_next, rail_next, surplus_next, window_count_next} !=

@@ -104,3 +104,45 @@ clock.
 In the first quiescent run rail_3v6 fell from 3.605 V to 3.33 V in 1 ms and the row read 1,155 uW. The
 StrongARM read the bleed taps of in-band rails as above their thresholds, so the sequencer shorted the
 coil as if rail_3v6 were in surplus, and the coil never again reached 3.6 V to refill it.
+
+## Off rail switches leak while the coil is above rail_3v6
+A rail switch's PMOS gate is held off at rail_3v6, but the coil rises above rail_3v6 until the well
+diodes clamp it near 4.2 V. Its 5 mm PMOS then conducts below threshold from the coil into its rail:
+6 nA at a 3.8 V coil, 2 uA at 4.0 V and 0.33 mA at 4.2 V (DC, tt). In an idle run at a 4.0 V peak
+rail_0v6 rose 53 mV in 200 us. The fix is to drive each gate_p's off level from the higher of the coil
+and rail_3v6, through a small pair that picks the higher of the two, so that no PMOS sees a positive
+source-gate voltage. The new gate_supply block does this for the six drivers. It cuts the leak into an
+off 0.6 V rail at a 4.5 V peak from 125 uA to 1.56 uA at tt (83 to 1.69 uA at ss, 190 to 1.56 uA at ff).
+The rest comes from vmax lagging the rising coil by 0.3 to 0.45 V, and stays listed in
+`signoff/pending`.
+
+## StrongARM decisions left unresolved in the whole channel (open)
+In the whole-channel decks about a quarter of the StrongARM's decisions with the tap 5 to 10 mV from
+vref never resolve: both outputs sit near 0.85 V for the whole 100 ns clock pulse, the SR latch keeps
+the previous tap's answer, and a rail in band is filled or bled. It happens with the decks' 1% tolerance
+and device bypass and, less often, at 0.1% tolerance without bypass and with 5 ns steps. The tail's kick
+reaches the tap input about 20 mV harder than vref at the start of the decision, which leaves the pair
+almost balanced. The threshold bench, which steps at 50 ps and decides from a known state, does not
+show it. The sequencer now decides a second time before any fill or bleed and acts only on two
+agreeing answers, which turns most unresolved decisions into no service. The StrongARM itself still
+needs a stronger first regeneration or a preamplifier.
+
+
+## Switch driver set without its condition in the whole channel
+In a whole-channel regulate run the rail_1v8 driver set its latch as soon as arm rose for a bleed,
+with out high and dir high, and held the switch until its one-shot ended 1.2 us later, so a bleed
+filled rail_1v8 by 87 mV. The same driver alone, even with the decks' tolerances and the same input
+waveforms replayed, does not do it. The whole-channel run repeated without ngspice's device bypass
+shows no such window. Device bypass is off in every whole-channel deck.
+
+## Gate supply lagging the coil
+The first gate supply (a 100 um PMOS from the coil and 90 pF on vmax) lagged the coil by 0.6 V and cut
+the leak only from 125 to 46 uA, because the PMOS from the coil has at most 0.8 V of gate drive. A
+3 mm device and 18 pF bring it to 1.5 uA. A 100 um device from rail_3v6 let vmax dip to 3.23 V when a
+low rail's switch turned off, and 300 um holds 3.37 V.
+
+## Whole pulse with the rails not held
+The first whole pulse on transistors (before the gate supply and the second decision, with device
+bypass) gave 88.0% of the linear source's energy and 0.31 uC in the smaller phase. The return rail
+rose from 1.83 V to 2.59 V and rail_3v6 fell to 3.21 V, because the faults above filled and bled rails
+in band. It stays listed until the loop holds the rails in the whole channel.
