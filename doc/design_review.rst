@@ -115,7 +115,7 @@ exist yet.
      - Serious
      - The row measures power at the coil pins and from vdd, adds the energy the rail capacitors gave up,
        and starts every rail 5 mV above its target so that the interval holds fills.
-     - Row quiescent, which now reads 1,087 uW and is listed as unmet
+     - Row quiescent, which now reads 453 uW and is listed as unmet
    * - R3
      - The surplus short stops the coil, so phase never rises again and the short never ends.
      - Serious

@@ -23,56 +23,66 @@ whose rectifier uses Bazes' self-biased amplifier with a predictive front end.
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet) and was printed by `signoff sim
-signoff/kiers.toml BENCH` at the corners named; none comes from the real-number model, which is not built
-yet. The rows and their limits are the specification's (`signoff/kiers.limits.toml`). Rows marked open
-are listed in `signoff/pending` with their reasons.
+Every figure below is from the schematic (no block is drawn yet) and was printed by `signoff run
+signoff/kiers.toml` in a run of `.ci/run` on a fresh clone (spec/table.md in its output), at the worst
+of the corners that each row names; none comes from the real-number model, which is not built yet. The
+rows and their limits are the specification's (`signoff/kiers.limits.toml`). Rows marked open are
+listed in `signoff/pending` with their reasons.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
-| pulse_energy_tt (whole channel) | at most 55 % | 88.0 % (design before the gate supply and the second decision) | tt | open |
-| pulse_charge_tt (whole channel) | at least 0.6 uC | 0.31 uC (same run) | tt | open |
-| turn_on | at most 40 ns | 31.7 ns worst; 15.1 ns at tt | ss, 5.0 V | met |
-| turn_on_mismatch (10 samples) | at most 40 ns | 17.3 ns worst | tt, 4.0 V | met |
+| pulse_energy_tt (whole channel) | at most 55 % | PULSE_ENERGY | tt | open |
+| pulse_charge_tt (whole channel) | at least 0.6 uC | PULSE_CHARGE | tt | open |
+| turn_on | at most 40 ns | 31.7 ns (13.8 ns at tt) | ss, 5.0 V | met |
+| turn_on_mismatch (10 samples) | at most 40 ns | 21.3 ns | tt, 4.0 V | met |
 | turn_on_stretch | at most 15 ns | 31.7 ns | ss, 5.0 V | missed (stretch, gates nothing) |
-| window_charge | at least 1 nC | 1.18 nC worst; 8.0 nC at ss | tt, 4.0 V | met |
-| threshold | at most 3 % | 1.51 % worst; 0.58 % at tt | ss | met |
-| threshold_mismatch (30 samples a corner) | at most 3 % | 2.33 % worst | ss | met |
-| electrode_ron | at most 150 Ohm | 72.8 Ohm worst; 70.7 Ohm at tt | ss | met |
-| dead_time | at least 50 ns | 199.3 ns | every corner | met |
-| comparator_loop | at least 45 deg | 62.0 deg | every corner | met |
+| window_charge | at least 1 nC | 1.18 nC (8.0 nC at ss) | tt, 4.0 V | met |
+| threshold | at most 3 % | 1.51 % (0.58 % at tt) | ss | met |
+| threshold_mismatch (30 samples a corner) | at most 3 % | 2.33 % | ss | met |
+| electrode_ron | at most 150 Ohm | 72.8 Ohm (70.7 Ohm at tt) | ss | met |
+| dead_time | at least 50 ns | 199.8 ns | ss | met |
+| comparator_loop | at least 45 deg | 60.1 deg | ff | met |
 | comparator_startup | at most 20 us | 0 us | every corner | met |
-| quiescent | at most 140 uW | 1,087 uW (13.9 uW of it the sequencer) | tt, 4.0 V | open |
-| regulate | at most 150 mV | 768 mV | tt | open |
-| startup | at least 25 % | 0.46 % | tt | open |
+| quiescent | at most 140 uW | 453 uW (14.1 uW of it the sequencer) | tt, 4.0 V | open |
+| regulate | at most 150 mV | 1,386 mV (205 mV at ss) | tt | open |
+| startup | at least 25 % | -5.0 % (4.5 % at ss) | tt | open |
 | logic_reset | 0 unknowns | 0 | Icarus | met |
+| sequencer_cases (project row) | 0 failures | 0 | Icarus | met |
 | pulse_energy, phase_charge, model_agreement, logic_bench, flow rows | | not built | | open |
 
-The figures of the three open whole-channel rows come from the faults listed in `doc/failures.md`: in
-the whole channel the StrongARM leaves some decisions unresolved and a switch driver can set without
-its condition, so rails in band are filled or bled and the loop does not hold the rails.
+The open whole-channel rows come from the faults listed in `doc/failures.md`: in the whole channel the
+StrongARM leaves some decisions unresolved and keeps the previous answer, so rails in band are filled
+or bled and the loop does not hold the rails. A negative start-up figure means that a rail was pulled
+below ground.
 
 ### CPU time
 
-Wall time of one run on this 8-core machine, with other runs beside it, measured from each run's
-deck and log in `build/signoff/`. The whole-channel decks were first timed on 20 us to 200 us slices.
+Wall time of one run in a run of `.ci/run` on this 8-core machine, with the other runs beside it,
+measured from each run's deck and log. The whole-channel decks were first timed on 20 us to 200 us
+slices.
 
 | Bench | Simulated | Time | Note |
 |---|---|---|---|
-| pulse | 10.2 ms | 53 min with device bypass; about 70 min without it (slices) | plan: 25 min |
-| regulate | 3 ms | 14 min with bypass | |
-| startup | 2 ms | 7.4 min with bypass | |
-| quiescent | 1 ms | 5 min with bypass | |
-| window_charge | 200 us | 1.3 min with bypass | |
-| turn_on | 57 us | 2.2 min | |
-| threshold | 12 decisions a rail and a sequence check | 1 min | |
+| pulse | 10.2 ms | 53 min, with device bypass | plan: 25 min |
+| regulate | 3 ms | 32 to 36 min | |
+| startup | 2 ms | 21 to 23 min | |
+| quiescent | 1 ms | 7.7 min | |
+| window_charge | 200 us | 1.6 min | |
+| turn_on | 57 us | 2.9 min | |
+| threshold | 12 decisions a rail and a sequence check | 1.2 min | |
 
 The pulse deck misses the plan's 25 minutes. The first whole-channel deck took 82 s for 20 us: about
 750 transistors at about 6 ms an iteration and 1,300 time points a coil cycle. Slimmer switch drivers,
 clamp, level shifters and electrode drivers (about 420 transistors), KLU, 1% relative tolerance and a
 50 ns step limit brought it to about 0.3 s for each simulated microsecond. The step limit is set by the
-co-simulator, which cannot step back in time. Device bypass would save another third but let a switch
-driver's latch set without its condition, so it is off. CI_TIME
+co-simulator, which cannot step back in time. Device bypass halves the time again but let a switch
+driver's latch set without its condition, so it is off in every whole-channel deck except the pulse,
+which would otherwise take about 100 minutes.
+
+signoff starts the pulse deck about 21 minutes into the run, after the earlier rows, so a whole run of
+`.ci/run` takes about 75 minutes against the plan's 45. The run made for this revision took 57.6
+minutes with its pulse deck stopped after 34 minutes (it then ran without bypass); the pulse deck with
+bypass was run on its own on the same revision.
 
 ## Using it
 
