@@ -107,6 +107,6 @@ judges every row of `signoff/kiers.limits.toml`. Its last line is the verdict, a
 | `rtl/` | The sequencer in SystemVerilog and its d_cosim wrapper |
 | `benches/` | Plain ngspice decks, one a bench; `channel.inc` is the coil, rails, electrode and commands shared by the whole-channel decks |
 | `signoff/` | The configuration, the locked limits and the pending list |
-| `scripts/` | Power estimate of the sequencer, the quiescent sum, the reset test wrapper and the test runner |
+| `scripts/` | Power estimate of the sequencer, the quiescent sum, the wrapper that runs a sequencer testbench for signoff, and the test runner |
 | `tests/` | Unit tests of the scripts and the sequencer's Icarus testbenches |
 | `doc/` | Design review table and design failures |
