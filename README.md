@@ -31,8 +31,8 @@ listed in `signoff/pending` with their reasons.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
-| pulse_energy_tt (whole channel) | at most 55 % | PULSE_ENERGY | tt | open |
-| pulse_charge_tt (whole channel) | at least 0.6 uC | PULSE_CHARGE | tt | open |
+| pulse_energy_tt (whole channel) | at most 55 % | 88.0 % (design before the gate supply and the second decision, signoff sim) | tt | open |
+| pulse_charge_tt (whole channel) | at least 0.6 uC | 0.31 uC (same run) | tt | open |
 | turn_on | at most 40 ns | 31.7 ns (13.8 ns at tt) | ss, 5.0 V | met |
 | turn_on_mismatch (10 samples) | at most 40 ns | 21.3 ns | tt, 4.0 V | met |
 | turn_on_stretch | at most 15 ns | 31.7 ns | ss, 5.0 V | missed (stretch, gates nothing) |
