@@ -1,7 +1,7 @@
 # KIERS build and checks
 
 BUILD := build
-RTL := rtl/clock_gate.sv rtl/sequencer.sv rtl/sequencer_cosim.sv
+RTL := rtl/clock_gate.sv rtl/electrode_stepper.sv rtl/rail_reader.sv rtl/rail_service.sv rtl/sequencer.sv
 VENV := $(BUILD)/venv
 
 .PHONY: all rtl power venv test pulse clean print-rtl
@@ -9,11 +9,11 @@ VENV := $(BUILD)/venv
 all: rtl power
 
 # Icarus image of the sequencer for d_cosim
-rtl: $(BUILD)/rtl/sequencer_cosim.vvp
+rtl: $(BUILD)/rtl/sequencer.vvp
 
-$(BUILD)/rtl/sequencer_cosim.vvp: $(RTL)
+$(BUILD)/rtl/sequencer.vvp: $(RTL)
 	@mkdir -p $(dir $@)
-	iverilog -g2012 -o $@ -s sequencer_cosim $(RTL)
+	iverilog -g2012 -o $@ -s sequencer $(RTL)
 
 # Sequencer idle power from its synthesised netlist
 power: $(BUILD)/power/sequencer_idle_uw.txt

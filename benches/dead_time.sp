@@ -51,10 +51,11 @@ rhigh high_source high 1k
 vlow low_source 0 0
 rlow low_source low 1k
 
-* sequencer with its bridges, as in kiers; step_ticks = 20, fire, phase and below held low
+* sequencer with its bridges, as in kiers; step_ticks = 20, fire, phase, below and valid held low
 xlogic clk rst_n start polarity low low high low high low low low low low low low low low low low
-+ low low low tap_sel0 tap_sel1 tap_sel2 tap_sel3 tap_sel4 tap_sel5 tap_sel6 tap_sel7 tap_sel8 tap_sel9 tap_sel10 tap_sel11
-+ latch_clk ref_sel0 ref_sel1 ref_sel2 ref_sel3 ref_sel4 ref_sel5 arm dir short el_sel0 el_sel1 el_sel2 el_sel3 el_sel4 el_sel5 el_sel6 kiers_logic
++ low low low low tap_sel0 tap_sel1 tap_sel2 tap_sel3 tap_sel4 tap_sel5 tap_sel6 tap_sel7 tap_sel8 tap_sel9 tap_sel10
++ tap_sel11 sense_enable latch_clk ref_sel0 ref_sel1 ref_sel2 ref_sel3 ref_sel4 ref_sel5 arm dir short
++ el_sel0 el_sel1 el_sel2 el_sel3 el_sel4 el_sel5 el_sel6 kiers_logic
 
 xstim rail_0v6 rail_1v2 rail_1v8 rail_2v4 rail_3v0 rail_3v6 electrode
 + el_sel0 el_sel1 el_sel2 el_sel3 el_sel4 el_sel5 el_sel6 vdd 0 kiers_stim

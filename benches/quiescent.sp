@@ -13,15 +13,15 @@ xdut coil coil_rtn rail_0v6 rail_1v2 rail_1v8 rail_2v4 rail_3v0 rail_3v6 electro
 * electrode discharged onto its return
 .ic v(electrode)=1.805 v(electrode_mid)=1.805
 
-.save v(vdd) v(coil) v(coil_rtn) i(lcoil) i(vtune) i(vvdd) v(rail_0v6) v(rail_1v2) v(rail_1v8) v(rail_2v4) v(rail_3v0) v(rail_3v6)
+.save v(vdd) v(coil) v(coil_rtn) i(lcoil) i(vtune) i(vvdd) v(rail_0v6) v(rail_1v2) v(rail_1v8) v(rail_2v4) v(rail_3v0) v(rail_3v6) v(xdut.latch_clk) v(xdut.valid)
 
-* Whole-channel tolerances: 1% relative and 0.1 mV absolute, with KLU. Device bypass stays off,
-* because it let a switch driver's latch set without its condition. The step never exceeds the
-* sequencer's 50 ns output delay, so the co-simulator is never asked to step back.
-.options klu reltol=1e-2 abstol=1e-10 vntol=1e-4 chgtol=1e-13
+* Whole-channel tolerances: 0.1% relative and 0.1 mV absolute, with KLU and no device bypass. The
+* step never exceeds the sequencer's 50 ns output delay, so the co-simulator never steps back.
+.options klu bypass=0 reltol=1e-3 abstol=1e-10 vntol=1e-4 chgtol=1e-13
 
 .control
 tran 20n 1m 0 50n
+rusage time totiter traniter tranpoints
 
 * power into the chip at the coil pins, and from vdd
 let p_coil = (v(coil)-v(coil_rtn))*(i(lcoil)-i(vtune))
@@ -41,5 +41,14 @@ let rails_uw = e_rails/950u*1e6
 let analog_uw = coil_uw+vdd_uw+rails_uw
 print coil_uw vdd_uw rails_uw analog_uw
 meas tran rail_3v6_min min v(rail_3v6) from=50u to=1m
+
+* decisions, and those left without a valid answer
+let latch_high = v(xdut.latch_clk) gt 0.9
+let points = length(latch_high)
+let latch_fall = latch_high[0,points-2]*(1-latch_high[1,points-1])
+let invalid_at_fall = v(xdut.valid)[1,points-1] lt 0.9
+let decisions = mean(latch_fall)*length(latch_fall)
+let invalid_decisions = mean(latch_fall*invalid_at_fall)*length(latch_fall)
+print decisions invalid_decisions
 .endc
 .end

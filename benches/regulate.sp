@@ -11,15 +11,15 @@ xdut coil coil_rtn rail_0v6 rail_1v2 rail_1v8 rail_2v4 rail_3v0 rail_3v6 electro
 * electrode discharged onto its return
 .ic v(electrode)=1.83 v(electrode_mid)=1.83
 
-.save v(rail_0v6) v(rail_1v2) v(rail_1v8) v(rail_2v4) v(rail_3v0) v(rail_3v6) v(electrode)
+.save v(rail_0v6) v(rail_1v2) v(rail_1v8) v(rail_2v4) v(rail_3v0) v(rail_3v6) v(electrode) v(xdut.latch_clk) v(xdut.valid)
 
-* Whole-channel tolerances: 1% relative and 0.1 mV absolute, with KLU. Device bypass stays off,
-* because it let a switch driver's latch set without its condition. The step never exceeds the
-* sequencer's 50 ns output delay, so the co-simulator is never asked to step back.
-.options klu reltol=1e-2 abstol=1e-10 vntol=1e-4 chgtol=1e-13
+* Whole-channel tolerances: 0.1% relative and 0.1 mV absolute, with KLU and no device bypass. The
+* step never exceeds the sequencer's 50 ns output delay, so the co-simulator never steps back.
+.options klu bypass=0 reltol=1e-3 abstol=1e-10 vntol=1e-4 chgtol=1e-13
 
 .control
 tran 20n 3m 0 50n
+rusage time totiter traniter tranpoints
 
 * rail extremes over the last 2 ms
 meas tran hi_0v6 max v(rail_0v6) from=1m to=3m
@@ -52,5 +52,14 @@ let error_v[10] = hi_3v6-3.6
 let error_v[11] = 3.6-lo_3v6
 let rail_error_mv = vecmax(error_v)*1000
 print rail_error_mv
+
+* decisions, and those left without a valid answer
+let latch_high = v(xdut.latch_clk) gt 0.9
+let points = length(latch_high)
+let latch_fall = latch_high[0,points-2]*(1-latch_high[1,points-1])
+let invalid_at_fall = v(xdut.valid)[1,points-1] lt 0.9
+let decisions = mean(latch_fall)*length(latch_fall)
+let invalid_decisions = mean(latch_fall*invalid_at_fall)*length(latch_fall)
+print decisions invalid_decisions
 .endc
 .end

@@ -11,15 +11,15 @@ xdut coil coil_rtn rail_0v6 rail_1v2 rail_1v8 rail_2v4 rail_3v0 rail_3v6 electro
 * electrode discharged onto its return
 .ic v(electrode)=0 v(electrode_mid)=0
 
-.save v(rail_0v6) v(rail_1v2) v(rail_1v8) v(rail_2v4) v(rail_3v0) v(rail_3v6)
+.save v(rail_0v6) v(rail_1v2) v(rail_1v8) v(rail_2v4) v(rail_3v0) v(rail_3v6) v(xdut.latch_clk) v(xdut.valid)
 
-* Whole-channel tolerances: 1% relative and 0.1 mV absolute, with KLU. Device bypass stays off,
-* because it let a switch driver's latch set without its condition. The step never exceeds the
-* sequencer's 50 ns output delay, so the co-simulator is never asked to step back.
-.options klu reltol=1e-2 abstol=1e-10 vntol=1e-4 chgtol=1e-13
+* Whole-channel tolerances: 0.1% relative and 0.1 mV absolute, with KLU and no device bypass. The
+* step never exceeds the sequencer's 50 ns output delay, so the co-simulator never steps back.
+.options klu bypass=0 reltol=1e-3 abstol=1e-10 vntol=1e-4 chgtol=1e-13
 
 .control
 tran 20n 2.001m 0 50n
+rusage time totiter traniter tranpoints
 
 * each rail as a share of its target, 2 ms after release
 meas tran v_0v6 find v(rail_0v6) at=2.001m
@@ -53,5 +53,14 @@ if pct_3v6 < slowest_rail_pct
   let slowest_rail_pct = pct_3v6
 end
 print pct_0v6 pct_1v2 pct_1v8 pct_2v4 pct_3v0 pct_3v6 slowest_rail_pct
+
+* decisions, and those left without a valid answer
+let latch_high = v(xdut.latch_clk) gt 0.9
+let points = length(latch_high)
+let latch_fall = latch_high[0,points-2]*(1-latch_high[1,points-1])
+let invalid_at_fall = v(xdut.valid)[1,points-1] lt 0.9
+let decisions = mean(latch_fall)*length(latch_fall)
+let invalid_decisions = mean(latch_fall*invalid_at_fall)*length(latch_fall)
+print decisions invalid_decisions
 .endc
 .end

@@ -22,14 +22,24 @@ xn_idle4 idle win4 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=1 ad=4.0 as
 xn_idle5 idle win5 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=1 ad=4.0 as=4.0 pd=17.0 ps=17.0  $ pulls the driver stage down in under 0.5 ns
 
 * invert short
-xp_short_b short_b short rail_3v6 rail_3v6 sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 nf=1 ad=8.0 as=8.0 pd=33.0 ps=33.0  $ drives both last stages, short is not timed
-xn_short_b short_b short vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=1 ad=4.0 as=4.0 pd=17.0 ps=17.0  $ drives both last stages, short is not timed
+xp_short_b short_b short rail_3v6 rail_3v6 sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 nf=1 ad=8.0 as=8.0 pd=33.0 ps=33.0  $ drives the short switch's last stage, not timed
+xn_short_b short_b short vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=1 ad=4.0 as=4.0 pd=17.0 ps=17.0  $ drives the short switch's last stage, not timed
 
-* drive the return switch while a window is open or short is high
+* detect coil_rtn at the end of its half-cycle
+* The short is raised while coil_rtn is still high, so its return side must wait for coil_rtn to fall,
+* or the tuning capacitor's whole charge would be dumped into the switch.
+xp_rtn_low rtn_low coil_rtn rail_3v6 rail_3v6 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.5 as=0.5 pd=3.0 ps=3.0  $ weak, so rtn_low rises only below about 0.9 V
+xn_rtn_low rtn_low coil_rtn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=2.0 as=2.0 pd=9.0 ps=9.0  $ strong, sets the low threshold
+xp_short_ret1 short_ret_b short rail_3v6 rail_3v6 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=2.0 as=2.0 pd=9.0 ps=9.0  $ drives one pull-up gate pair
+xp_short_ret2 short_ret_b rtn_low rail_3v6 rail_3v6 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=2.0 as=2.0 pd=9.0 ps=9.0  $ drives one pull-up gate pair
+xn_short_ret1 short_ret_b short short_ret_x vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=1 ad=4.0 as=4.0 pd=17.0 ps=17.0  $ closes the return switch within a few ns of the threshold
+xn_short_ret2 short_ret_x rtn_low vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=1 ad=4.0 as=4.0 pd=17.0 ps=17.0  $ closes the return switch within a few ns of the threshold
+
+* drive the return switch while a window is open or the shorted coil_rtn has fallen
 xp_ret_win ret_gate idle rail_3v6 rail_3v6 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=1 m=10 ad=10 as=10 pd=41 ps=41  $ closes the return switch with the rail switch
-xp_ret_short ret_gate short_b rail_3v6 rail_3v6 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=1 m=4 ad=10 as=10 pd=41 ps=41  $ short is not timed
+xp_ret_short ret_gate short_ret_b rail_3v6 rail_3v6 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=1 m=4 ad=10 as=10 pd=41 ps=41  $ closes 3 mm in about 10 ns
 xn_ret_idle ret_gate idle ret_x vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=1 m=5 ad=10 as=10 pd=41 ps=41  $ two in series open it in about 1 ns
-xn_ret_short ret_x short_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=1 m=5 ad=10 as=10 pd=41 ps=41  $ two in series open it in about 1 ns
+xn_ret_short ret_x short_ret_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=1 m=5 ad=10 as=10 pd=41 ps=41  $ two in series open it in about 1 ns
 * 3 mm for under 1 Ohm
 xn_return coil_rtn ret_gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=1 m=300 ad=5.0 as=5.0 pd=21.0 ps=21.0  $ under 1 Ohm
 

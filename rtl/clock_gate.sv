@@ -1,5 +1,7 @@
 // Clock gate
 
+`timescale 1ns/10ps
+
 module clock_gate (
     input  logic clk,
     input  logic enable,

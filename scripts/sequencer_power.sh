@@ -11,8 +11,8 @@ sources=$(make -s print-rtl)
 # Synthesise onto sky130_fd_sc_hd
 echo "sequencer_power: synthesising rtl/sequencer.sv"
 yosys -q -l $out/synth.log -p "
-  read_slang $sources --top sequencer_cosim
-  synth -flatten -top sequencer_cosim
+  read_slang $sources --top sequencer
+  synth -flatten -top sequencer
   dfflibmap -liberty $liberty
   abc -liberty $liberty
   hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO

@@ -6,9 +6,9 @@ module idle_tb;
   reg phase = 1;
   reg fire = 0;
   reg [15:0] step_ticks = 16'd16667;
-  reg [0:22] in;
+  reg [0:23] in;
   wire below;
-  wire [0:28] out;
+  wire [0:29] out;
 
   // Keep every rail in its band: service taps read above vref, bleed taps below
   assign below = |out[6:11];
@@ -23,9 +23,10 @@ module idle_tb;
     in[20] = fire;
     in[21] = phase;
     in[22] = below;
+    in[23] = 1'b1;
   end
 
-  sequencer_cosim dut (.in(in), .out(out));
+  sequencer dut (.in(in), .out(out));
 
   always #50 clk = ~clk;
 

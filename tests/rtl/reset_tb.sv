@@ -6,29 +6,32 @@ module reset_tb;
 
     logic        clk = 1'b0;
     logic        rst_n;
-    logic        start, polarity, fire, phase, below;
+    logic        start, polarity, fire, phase, below, valid;
     logic [15:0] step_ticks;
-    logic [11:0] tap_sel;
-    logic        latch_clk, arm, dir, short;
-    logic [5:0]  ref_sel;
-    logic [6:0]  el_sel;
+    logic [0:23] in;
+    logic [0:29] out;
     int          unknowns = 0;
     int          passed = 0;
     int          failed = 0;
     int          during_reset = 0;
     int          after_reset = 0;
 
-    sequencer dut (.*);
+    sequencer dut (.in, .out);
+
+    // Pack the input vector
+    always_comb begin
+        in[0:3] = {clk, rst_n, start, polarity};
+        for (int k = 0; k < 16; k++) in[4 + k] = step_ticks[k];
+        in[20:23] = {fire, phase, below, valid};
+    end
 
     always #50 clk = ~clk;
 
     // Count unknown or floating output bits
     function automatic int bad_bits();
-        logic [28:0] outputs;
         int count = 0;
-        outputs = {el_sel, short, dir, arm, ref_sel, latch_clk, tap_sel};
-        for (int k = 0; k < 29; k++)
-            if (outputs[k] !== 1'b0 && outputs[k] !== 1'b1) count++;
+        for (int k = 0; k < 30; k++)
+            if (out[k] !== 1'b0 && out[k] !== 1'b1) count++;
         return count;
     endfunction
 
@@ -40,7 +43,7 @@ module reset_tb;
     initial begin
         // Hold reset with every other input unknown
         rst_n      = 1'b0;
-        {start, polarity, fire, phase, below} = 'x;
+        {start, polarity, fire, phase, below, valid} = 'x;
         step_ticks = 'x;
         $display("reset asserted with unknown inputs");
         repeat (20) begin
@@ -48,13 +51,13 @@ module reset_tb;
             during_reset += bad_bits();
         end
         check("outputs known during reset", during_reset == 0);
-        check("every switch open during reset", el_sel == 0 && !arm && !short);
+        check("every switch open during reset", out[23:29] == '0 && out[20:22] == '0);
 
         // Toggle every input while reset is held
         $display("reset held with toggling inputs");
         repeat (40) begin
             @(negedge clk);
-            {start, polarity, fire, phase, below} = $urandom;
+            {start, polarity, fire, phase, below, valid} = $urandom;
             step_ticks = $urandom;
             during_reset += bad_bits();
         end
@@ -65,7 +68,7 @@ module reset_tb;
         rst_n = 1'b1;
         repeat (2000) begin
             @(negedge clk);
-            {start, polarity, fire, phase, below} = $urandom;
+            {start, polarity, fire, phase, below, valid} = $urandom;
             step_ticks = $urandom;
             after_reset += bad_bits();
         end

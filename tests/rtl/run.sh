@@ -7,7 +7,7 @@ status=0
 
 for bench in reset_tb sequencer_tb; do
     echo "building $bench"
-    iverilog -g2012 -o build/rtl/$bench.vvp -s $bench rtl/clock_gate.sv rtl/sequencer.sv tests/rtl/$bench.sv
+    iverilog -g2012 -o build/rtl/$bench.vvp -s $bench $(make -s print-rtl) tests/rtl/$bench.sv
     echo "running $bench"
     vvp -n build/rtl/$bench.vvp | tee build/rtl/$bench.log
     # Fail on any failed check or a missing summary

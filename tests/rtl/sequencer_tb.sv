@@ -7,8 +7,7 @@ module sequencer_tb;
     localparam real PERIOD = 100.0;
     localparam real HALF_CYCLE = 4000.0;
     localparam real PEAK = 4.5;
-    localparam real FILL_RATE = 0.4e-3;
-    localparam real SERVICE_MARGIN = 0.015;
+    localparam real SERVICE_MARGIN = 0.0;
     localparam real BLEED_MARGIN = 0.06;
 
     logic        clk = 1'b0;
@@ -16,57 +15,56 @@ module sequencer_tb;
     logic        start = 1'b0;
     logic        polarity = 1'b0;
     logic [15:0] step_ticks = 16'd20;
-    logic        fire, phase, below;
+    logic        fire, phase;
+    logic        below = 1'b0, valid = 1'b0;
     logic [11:0] tap_sel;
-    logic        latch_clk, arm, dir, short;
+    logic        sense_enable, latch_clk, arm, dir, short;
     logic [5:0]  ref_sel;
     logic [6:0]  el_sel;
 
+    logic [0:23] in;
+    logic [0:29] out;
+
+    sequencer dut (.in, .out);
+
+    // Pack and unpack the vectors
+    always_comb begin
+        in[0:3] = {clk, rst_n, start, polarity};
+        for (int k = 0; k < 16; k++) in[4 + k] = step_ticks[k];
+        in[20:23] = {fire, phase, below, valid};
+        for (int k = 0; k < 12; k++) tap_sel[k] = out[k];
+        {sense_enable, latch_clk} = out[12:13];
+        for (int k = 0; k < 6; k++) ref_sel[k] = out[14 + k];
+        {arm, dir, short} = out[20:22];
+        for (int k = 0; k < 7; k++) el_sel[k] = out[23 + k];
+    end
+
     int passed = 0;
     int failed = 0;
-
-    sequencer dut (.*);
 
     always #(PERIOD / 2) clk = ~clk;
 
     task automatic check(input string name, input bit ok, input string detail = "");
         if (ok) passed++; else failed++;
-        $display("%t check %-44s %s %s", $realtime, name, ok ? "pass" : "FAIL", detail);
+        $display("%t check %-52s %s %s", $realtime, name, ok ? "pass" : "FAIL", detail);
     endtask
 
-    // Coil stand-in: phase high is the negative half, coil held at 0 V
-    real coil = 0.0;
-    real cycle_start = 0.0;
-    bit  coil_on = 1'b1;
+    // Coil stand-in: phase high is the negative half, coil held at 0 V, and 0 V while shorted
+    real  coil = 0.0;
     logic phase_model = 1'b1;
 
     always #1 begin
         real t;
-        if (short) begin
-            coil_on     = 1'b0;
-            phase_model = 1'b0;
-            coil        = 0.0;
-        end else if (!coil_on) begin
-            coil_on     = 1'b1;
-            cycle_start = $realtime;
-        end
-        if (coil_on) begin
-            t = $realtime - cycle_start;
-            if (t >= 2 * HALF_CYCLE) begin
-                cycle_start = cycle_start + 2 * HALF_CYCLE;
-                t = t - 2 * HALF_CYCLE;
-            end
-            phase_model = t < HALF_CYCLE;
-            coil = phase_model ? 0.0 : PEAK * $sin(3.14159265 * (t - HALF_CYCLE) / HALF_CYCLE);
-        end
+        t = $realtime - 2 * HALF_CYCLE * $floor($realtime / (2 * HALF_CYCLE));
+        phase_model = t < HALF_CYCLE;
+        coil = (phase_model || short) ? 0.0 : PEAK * $sin(3.14159265 * (t - HALF_CYCLE) / HALF_CYCLE);
     end
     assign phase = phase_model;
 
-    // Rails, thresholds and the comparator with its offset
+    // Rails and the comparator with its offset
     real rail [6];
+    real fill_rate = 0.4e-3;
     real offset = -1e-3;
-    bit  fire_forced = 1'b0;
-    bit  fire_force_value = 1'b0;
     int  selected;
     logic comparator;
 
@@ -76,19 +74,25 @@ module sequencer_tb;
     end
 
     always #1 comparator = coil + offset > rail[selected];
-    assign fire = fire_forced ? fire_force_value : comparator;
+    assign fire = comparator;
 
     function automatic real target(input int k);
         return 0.6 * (k + 1);
     endfunction
 
-    // StrongARM stand-in, resolved at the rising edge of latch_clk
+    // Latch stand-in: cleared at the rising edge of latch_clk, decided 5 ns later
+    bit invalid_forced = 1'b0;
+    int reads [12];
+
     always @(posedge latch_clk) begin
+        valid = 1'b0;
+        #5;
         below = 1'b0;
         for (int k = 0; k < 6; k++) begin
-            if (tap_sel[k])     below = rail[k] < target(k) - SERVICE_MARGIN;
-            if (tap_sel[6 + k]) below = rail[k] < target(k) + BLEED_MARGIN;
+            if (tap_sel[k])     begin below = rail[k] < target(k) - SERVICE_MARGIN; reads[k]++; end
+            if (tap_sel[6 + k]) begin below = rail[k] < target(k) + BLEED_MARGIN; reads[6 + k]++; end
         end
+        valid = !invalid_forced;
     end
 
     // Rail switches: set by arm, ref_sel and out XOR dir, cleared when arm falls
@@ -101,32 +105,50 @@ module sequencer_tb;
         for (int k = 0; k < 6; k++) begin
             if (!arm) closed[k] = 1'b0;
             else if (ref_sel[k] && (fire ^ dir)) closed[k] = 1'b1;
-            if (closed[k]) rail[k] = rail[k] + (dir ? -FILL_RATE : FILL_RATE);
+            if (closed[k]) rail[k] = rail[k] + (dir ? -fill_rate : fill_rate);
         end
         if (arm && dir && ref_sel[5]) arms_3v6_bleed++;
     end
 
-    // Count services by the selects seen while arm was high
+    // Log each service with its window
     logic       service_dir;
     logic [5:0] service_ref;
+    realtime    last_window_end [6];
+    realtime    shortest_repeat = 1e9;
+    realtime    arm_rise, arm_fall, fire_rise, fire_fall, phase_fall_at, short_rise, short_fall;
+    realtime    windows [$];
+
     always @(posedge clk) if (arm) begin
         service_dir = dir;
         service_ref = ref_sel;
     end
-    always @(negedge arm) begin
-        for (int k = 0; k < 6; k++)
-            if (service_ref[k]) begin
-                if (service_dir) bleeds[k]++; else fills[k]++;
-            end
-    end
-
-    // Arm timing
-    realtime arm_rise, arm_fall, fire_rise, fire_fall, phase_fall_at;
     always @(posedge arm) arm_rise = $realtime;
-    always @(negedge arm) arm_fall = $realtime;
+    logic [5:0] closed_during_arm = '0;
+    always #1 closed_during_arm = arm ? (closed_during_arm | closed) : '0;
+
+    always @(negedge arm) begin
+        arm_fall = $realtime;
+        for (int k = 0; k < 6; k++)
+            if (service_ref[k] && closed_during_arm[k]) begin
+                if (service_dir) bleeds[k]++; else fills[k]++;
+                if ($realtime - last_window_end[k] < shortest_repeat) shortest_repeat = $realtime - last_window_end[k];
+                last_window_end[k] = $realtime;
+            end
+        windows.push_back(arm_fall - fire_rise);
+    end
     always @(posedge fire) fire_rise = $realtime;
     always @(negedge fire) fire_fall = $realtime;
     always @(negedge phase) phase_fall_at = $realtime;
+    realtime phase_rise_at;
+    always @(posedge phase) phase_rise_at = $realtime;
+    always @(posedge short) short_rise = $realtime;
+    always @(negedge short) short_fall = $realtime;
+
+    // Decision timing: enable two clocks ahead of the latch and held through it
+    int enable_lead_bad = 0;
+    realtime enable_rise;
+    always @(posedge sense_enable) enable_rise = $realtime;
+    always @(posedge latch_clk) if (!sense_enable || $realtime - enable_rise != 2 * PERIOD) enable_lead_bad++;
 
     // Electrode monitor: positions in order, open time before each close
     int      positions [$];
@@ -158,14 +180,30 @@ module sequencer_tb;
         repeat (count) @(posedge clk);
     endtask
 
+    task automatic wait_coil_cycles(input int count);
+        repeat (count) @(posedge phase);
+    endtask
+
+    task automatic count_shorts(input int cycles, output int shorts);
+        int seen = 0;
+        @(posedge phase);
+        repeat (cycles) begin
+            fork
+                begin @(posedge short); seen++; end
+            join_none
+            @(posedge phase);
+            disable fork;
+        end
+        shorts = seen;
+    endtask
+
     // Compare one pulse against its expected positions
     function automatic int expected_position(input bit negative, input int step);
-        int offset [6] = '{1, 2, 3, 2, 1, 0};
-        return negative ? 3 - offset[step] : 3 + offset[step];
+        int offsets [6] = '{1, 2, 3, 2, 1, 0};
+        return negative ? 3 - offsets[step] : 3 + offsets[step];
     endfunction
 
-    task automatic check_pulse(input string name, input int first, input bit negative,
-                               input int ticks);
+    task automatic check_pulse(input string name, input int first, input bit negative, input int ticks);
         bit order = 1'b1, dead = 1'b1, spacing = 1'b1;
         string detail;
         for (int k = 0; k < 6; k++) begin
@@ -182,12 +220,20 @@ module sequencer_tb;
     endtask
 
     initial begin
-        int first;
-        realtime pulse_begin, window;
+        int first, count;
+        int reads_before [12];
+        realtime pulse_begin, window, gap, first_length;
+        int early_shorts, late_shorts;
         string detail;
+        bit grew, capped;
 
         settle_rails();
-        for (int k = 0; k < 6; k++) begin fills[k] = 0; bleeds[k] = 0; end
+        for (int k = 0; k < 6; k++) begin
+            fills[k] = 0;
+            bleeds[k] = 0;
+            last_window_end[k] = -1e9;
+        end
+        for (int k = 0; k < 12; k++) reads[k] = 0;
 
         // Reset
         $display("reset");
@@ -195,6 +241,17 @@ module sequencer_tb;
         rst_n = 1'b1;
         wait_cycles(5);
         check("idle on position 3 after reset", el_sel == 7'b0001000 && !arm && !short);
+
+        // Rails in band
+        $display("rails in band");
+        wait_coil_cycles(40);
+        count = 0;
+        for (int k = 0; k < 6; k++) count += fills[k] + bleeds[k];
+        check("no service with every rail in band", count == 0 && !short);
+        check("preamplifier enabled two periods ahead of every decision", enable_lead_bad == 0);
+        count = 0;
+        for (int k = 0; k < 12; k++) if (reads[k] == 0) count++;
+        check("every tap read while idle", count == 0);
 
         // Pulse, polarity low, start held through the pulse and its short
         $display("pulse with polarity low, start held");
@@ -230,10 +287,28 @@ module sequencer_tb;
         wait_cycles(12 * 16);
         check("never two switches closed", !multiple);
 
+        // Read the rails that a step moves most often
+        $display("reads during a long step on rail_2v4");
+        step_ticks = 16'd1600;
+        polarity = 1'b0;
+        @(negedge clk) start = 1'b1;
+        @(negedge clk) start = 1'b0;
+        wait (el_sel[4]);
+        for (int k = 0; k < 12; k++) reads_before[k] = reads[k];
+        wait_cycles(1500);
+        $sformat(detail, "(rail_2v4 service %0d, rail_1v8 bleed %0d, rail_0v6 service %0d)",
+                 reads[3] - reads_before[3], reads[8] - reads_before[8], reads[0] - reads_before[0]);
+        check("source and sink taps read every two coil cycles", reads[3] - reads_before[3] >= 8
+              && reads[8] - reads_before[8] >= 8 && reads[0] - reads_before[0] <= 3, detail);
+        wait (!el_sel[4] && el_sel[3]);
+        wait_cycles(1600 * 7);
+        step_ticks = 16'd20;
+        settle_rails();
+        wait_coil_cycles(4);
+
         // Fill that fires at the rising crossing
         $display("fill of rail_3v6");
-        settle_rails();
-        rail[5] = 3.5;
+        rail[5] = 3.59;
         @(posedge arm);
         #1;
         check("fill armed in the negative half", phase && !dir && ref_sel[5] && !fire);
@@ -242,68 +317,86 @@ module sequencer_tb;
         window = arm_fall - fire_rise;
         $sformat(detail, "(%0.0f ns from the crossing)", window);
         check("fill window of two periods with synchroniser", window > 100 && window <= 200, detail);
-        check("rail_3v6 filled", fills[5] == 1 && rail[5] > 3.5, $sformatf("(%0.3f V)", rail[5]));
-        while (!(rail[5] > target(5) - SERVICE_MARGIN)) @(posedge clk);
-        wait_cycles(200);
+        check("rail_3v6 filled", fills[5] == 1 && rail[5] > 3.59, $sformatf("(%0.3f V)", rail[5]));
+        wait_coil_cycles(10);
         settle_rails();
+
+        // Decisions that are not valid
+        $display("invalid decisions");
+        invalid_forced = 1'b1;
+        first = fills[2];
+        rail[2] = 1.7;
+        wait_coil_cycles(30);
+        check("no service on invalid decisions", fills[2] == first);
+        invalid_forced = 1'b0;
+        wait_coil_cycles(30);
+        check("service once decisions are valid again", fills[2] > first && rail[2] > 1.7,
+              $sformatf("(%0.3f V)", rail[2]));
+        settle_rails();
+        wait_coil_cycles(30);
+
+        // Lengthened windows on a rail that keeps falling short
+        $display("lengthened windows");
+        fill_rate = 0.2e-3 / 100;
+        rail[3] = 2.3;
+        windows.delete();
+        while (!(rail[3] >= target(3))) @(posedge clk);
+        grew = 1'b0;
+        capped = 1'b1;
+        for (int k = 1; k < windows.size(); k++) begin
+            if (windows[k] > windows[0] + 250) grew = 1'b1;
+            if (windows[k] > 200 + 3 * PERIOD) capped = 1'b0;
+        end
+        check("window lengthened after fresh decisions that it fell short", grew);
+        check("rail_2v4 window held to three extra periods", capped);
+        $sformat(detail, "(%0.1f us)", shortest_repeat / 1000);
+        check("no window on decisions older than the last", shortest_repeat > 3 * HALF_CYCLE, detail);
+        fill_rate = 0.4e-3;
+        settle_rails();
+        wait_coil_cycles(30);
 
         // Timed fill of an empty rail that reads high at 0 V
         $display("timed fill of an empty rail_0v6");
         offset = 1e-3;
         rail[0] = 0.0;
-        @(posedge arm);
+        wait (arm && ref_sel[0]);
         #1;
         $sformat(detail, "(%0.0f ns after the fall of phase)", arm_rise - phase_fall_at);
-        check("timed fill armed at the fall of phase", ref_sel[0] && !phase && arm_rise - phase_fall_at <= 300, detail);
+        check("timed fill armed after the fall of phase", ref_sel[0] && !phase && arm_rise - phase_fall_at >= 300
+              && arm_rise - phase_fall_at <= 800, detail);
         @(negedge arm);
         #1;
         $sformat(detail, "(%0.0f ns)", arm_fall - arm_rise);
         check("timed window counted from arm", arm_fall - arm_rise == 2 * PERIOD, detail);
         offset = -1e-3;
-        wait_cycles(200);
         settle_rails();
+        wait_coil_cycles(30);
 
-        // Timed fill that finds fire low at arming, then fires at the crossing
-        $display("timed fill whose fire drops before arming");
-        rail[2] = 1.7;
-        rail[5] = 3.5;
-        wait (!phase);
-        wait (phase);
-        fire_forced = 1'b1;
-        fire_force_value = 1'b1;
-        wait (!phase);
-        #150;
-        fire_forced = 1'b0;
+        // A fill that never fires is timed in a later cycle
+        $display("unfired arm and a later cycle");
+        rail[1] = 1.1;
+        offset = -5.0;
+        first = fills[1];
+        wait (arm && ref_sel[1]);
+        #1;
         @(negedge arm);
         #1;
-        $sformat(detail, "(%0.0f ns from the crossing)", arm_fall - fire_rise);
-        check("held arm counted from the synchronised fire", arm_fall - fire_rise > 100 && arm_fall - fire_rise <= 200, detail);
-        check("held arm rose at the fall of phase", arm_rise < fire_rise && arm_rise > phase_fall_at);
-
-        // Lock-out case, an arm that never fires
-        $display("unfired arm and the next cycle");
-        settle_rails();
-        rail[5] = 3.5;
-        wait (!phase);
-        wait (phase);
-        fire_forced = 1'b1;
-        fire_force_value = 1'b0;
+        check("unfired arm dropped at the rise of phase", phase && fills[1] == first,
+              $sformatf("(arm %0.0f ns)", arm_fall - arm_rise));
+        offset = -1e-3;
         @(posedge arm);
         #1;
+        $sformat(detail, "(%0.0f ns after the fall of phase)", arm_rise - phase_fall_at);
+        check("missed rail armed after the fall of phase", ref_sel[1] && !phase && arm_rise - phase_fall_at >= 300, detail);
         @(negedge arm);
         #1;
-        check("unfired arm dropped at the rise of phase", phase, $sformatf("(arm %0.0f ns)", arm_fall - arm_rise));
-        fire_forced = 1'b0;
-        first = fills[5];
-        while (!(fills[5] > first)) @(posedge clk);
-        check("rail serviced again after a miss", rail[5] > 3.5 && $realtime - arm_fall < 2 * HALF_CYCLE * 2,
-              $sformatf("(%0.3f V)", rail[5]));
-        wait_cycles(300);
+        check("missed rail filled", fills[1] == first + 1 && rail[1] > 1.1, $sformatf("(%0.3f V)", rail[1]));
         settle_rails();
+        wait_coil_cycles(30);
 
         // Bleed of rail_1v2
         $display("bleed of rail_1v2");
-        rail[1] = 1.35;
+        rail[1] = 1.30;
         @(posedge arm);
         #1;
         check("bleed armed after the rising crossing", dir && ref_sel[1] && !phase && comparator);
@@ -311,25 +404,35 @@ module sequencer_tb;
         #1;
         $sformat(detail, "(%0.0f ns from the falling crossing)", arm_fall - fire_fall);
         check("bleed window counted from the falling crossing", arm_fall - fire_fall > 100 && arm_fall - fire_fall <= 200, detail);
-        check("rail_1v2 bled", bleeds[1] >= 1 && rail[1] < 1.35, $sformatf("(%0.3f V)", rail[1]));
-        wait_cycles(400);
+        check("rail_1v2 bled", bleeds[1] >= 1 && rail[1] < 1.30, $sformatf("(%0.3f V)", rail[1]));
         settle_rails();
+        wait_coil_cycles(30);
 
-        // Surplus short, ended by a fill need with phase held low
+        // Surplus short stepped up and down by rail_3v6's readings
         $display("surplus short");
+        fill_rate = 0.0;
         rail[5] = 3.7;
         @(posedge short);
         #1;
-        check("short raised at the fall of phase", !phase && $realtime - phase_fall_at <= 300);
-        wait_cycles(400);
-        check("phase held low during the short", short && !phase);
-        rail[3] = 2.3;
-        wait (!short);
-        check("short ended by a fill need", !short, $sformatf("(%0.0f us long)", ($realtime - phase_fall_at) / 1000));
-        @(posedge arm);
+        $sformat(detail, "(%0.0f ns after the rise of phase)", $realtime - phase_rise_at);
+        check("short raised late in the negative half", phase && $realtime - phase_rise_at >= 3000, detail);
+        @(negedge short);
         #1;
-        check("rail_2v4 filled after the short", ref_sel[3] && !dir);
-        check("rail_3v6 never bled through its switch", arms_3v6_bleed == 0);
+        first_length = short_fall - phase_fall_at;
+        check("first short ends within 400 ns of the fall of phase", first_length > 0 && first_length <= 400,
+              $sformatf("(%0.0f ns)", first_length));
+        count_shorts(16, early_shorts);
+        wait_coil_cycles(60);
+        count_shorts(16, late_shorts);
+        check("shorted cycles grow while rail_3v6 stays above its bleed tap", late_shorts > early_shorts
+              && late_shorts == 16, $sformatf("(%0d, then %0d in 16 cycles)", early_shorts, late_shorts));
+        check("rail_3v6 bled while above its bleed tap", arms_3v6_bleed > 0);
+        rail[5] = 3.55;
+        wait_coil_cycles(60);
+        gap = $realtime - short_fall;
+        count_shorts(16, late_shorts);
+        check("short stepped down to none below the service tap", late_shorts == 0,
+              $sformatf("(last short ended %0.0f us ago)", gap / 1000));
 
         $display("directed_failures = %0d", failed);
         $display("%0d passed, %0d failed", passed, failed);
@@ -338,7 +441,7 @@ module sequencer_tb;
 
     // Watchdog
     initial begin
-        #5ms;
+        #30ms;
         $display("timeout");
         failed++;
         $display("directed_failures = %0d", failed);
