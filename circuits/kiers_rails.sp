@@ -7,13 +7,14 @@
 .include ref_mux.sp
 .include ladder.sp
 .include tap_mux.sp
+.include preamp.sp
 .include strongarm.sp
 .include level_up.sp
 .include level_down.sp
 
 .subckt kiers_rails coil coil_rtn rail_0v6 rail_1v2 rail_1v8 rail_2v4 rail_3v0 rail_3v6 vref vdd vss
 + tap_sel0 tap_sel1 tap_sel2 tap_sel3 tap_sel4 tap_sel5 tap_sel6 tap_sel7 tap_sel8 tap_sel9 tap_sel10 tap_sel11
-+ latch_clk ref_sel0 ref_sel1 ref_sel2 ref_sel3 ref_sel4 ref_sel5 arm dir short phase fire below
++ latch_clk sense_enable ref_sel0 ref_sel1 ref_sel2 ref_sel3 ref_sel4 ref_sel5 arm dir short phase fire below valid
 
 * coil clamp, return and short switches
 xclamp coil coil_rtn win0 win1 win2 win3 win4 win5 short_h rail_3v6 vss clamp
@@ -45,7 +46,8 @@ xladder rail_0v6 rail_1v2 rail_1v8 rail_2v4 rail_3v0 rail_3v6 vref tap_s0 tap_s1
 xtap tap_s0 tap_s1 tap_s2 tap_s3 tap_s4 tap_s5 tap_b0 tap_b1 tap_b2 tap_b3 tap_b4 tap_b5
 + tap_sel0 tap_sel1 tap_sel2 tap_sel3 tap_sel4 tap_sel5 tap_sel6 tap_sel7 tap_sel8 tap_sel9 tap_sel10 tap_sel11
 + tap vdd vss tap_mux
-xlatch tap vref latch_clk below vdd vss strongarm
+xpre tap vref sense_enable pre_p pre_n vdd vss preamp
+xlatch pre_p pre_n latch_clk below valid vdd vss strongarm
 
 * commands up to rail_3v6
 xup_sel0 ref_sel0 sel_h0 selb_h0 vdd rail_3v6 vss level_up
