@@ -27,4 +27,10 @@ xdiode_p outp outp vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.
 xdiode_n outn outn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcross_p outp outn vss vss sky130_fd_pr__nfet_01v8 w=0.85 l=4 ad=0.25 as=0.25 pd=2.28 ps=2.28  $ 0.85 of the diode
 xcross_n outn outp vss vss sky130_fd_pr__nfet_01v8 w=0.85 l=4 ad=0.25 as=0.25 pd=2.28 ps=2.28
+
+* output equalizer
+* The cross-coupled loads hold the last answer on the outputs for microseconds after the tail stops,
+* which biased the next decision by nearly 1 mV. The outputs are shorted as enable falls, while they
+* still sit near 0.7 V, where a low-Vt PMOS with its gate at ground conducts.
+xequal outp enable outn vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends preamp
