@@ -3,10 +3,11 @@
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 out vdd vss
 
 * rail_0v6 taps on thick oxide
-* A stuck rail_0v6 fill can lift these taps to 1.95 V, past what a thin gate may see. At 14 um the
-* gate's resistance brackets that of the StrongARM's thin inn gate between ss and ff, which sets the kick offset.
-xs0 out sel0 tap_s0 vss sky130_fd_pr__nfet_g5v0d10v5 w=14 l=0.5 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
-xb0 out sel6 tap_b0 vss sky130_fd_pr__nfet_g5v0d10v5 w=14 l=0.5 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
+* A stuck rail_0v6 fill can lift these taps to 1.95 V, past what a thin gate may see. The switches
+* are narrow, because the preamplifier draws no current and a 14 um switch kicked tap_s0 by 2.9 mV
+* when selected.
+xs0 out sel0 tap_s0 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xb0 out sel6 tap_b0 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * service taps
 xs1 tap_s1 sel1 out vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
