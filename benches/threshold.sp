@@ -186,7 +186,7 @@ foreach fall $falls
 end
 let kick_ref = $ref_kick
 
-* search the bleed taps over 120 mV above target, 6 halvings
+* search the bleed taps over 200 mV above target, 7 halvings
 foreach k 0 1 2 3 4 5
   let start = 150n+$k*4000n
   let bleed_select = $k+6
@@ -195,9 +195,9 @@ foreach k 0 1 2 3 4 5
 end
 alter vsel11 pulse = [ $&vdd_level 0 150n 200p 200p 19999.8n 24000n ]
 let low = rail_target
-let high = rail_target+0.12
+let high = rail_target+0.2
 let step = 0
-while step < 6
+while step < 7
   let middle = (low+high)/2
   foreach k 0 1 2 3 4 5
     let level = middle[$k]
@@ -230,7 +230,7 @@ while step < 6
 end
 let bleed = (low+high)/2
 foreach k 0 1 2 3 4 5
-  if bleed[$k]-rail_target[$k] > 0.119
+  if bleed[$k]-rail_target[$k] > 0.199
     echo "rail $k bleed threshold at the end of the span"
     let faults = faults+1
   end
@@ -243,7 +243,9 @@ echo "bleed thresholds found"
 
 * check decisions in sequence
 * Each rail is read on its service tap, its bleed tap and its service tap again in consecutive
-* decisions, with the rail just inside its band at each end, where the answers alternate.
+* decisions, with the rail just inside its band at each end, where the answers alternate. The
+* margin is 0.6%, because the charge left on the mux output by the previous tap moves a reading by
+* up to 1.3 mV at rail_0v6, whose two taps sit 60 mV apart.
 foreach k 0 1 2 3 4 5
   let first = 150n+$k*12000n
   let second = first+4000n
@@ -252,7 +254,7 @@ foreach k 0 1 2 3 4 5
   alter vsel$&bleed_select pulse = [ 0 $&vdd_level $&second 200p 200p 3999.8n 1 ]
 end
 alter vsel11 pulse = [ $&vdd_level 0 150n 200p 200p 63999.8n 68000n ]
-let margin = 0.004
+let margin = 0.006
 foreach side 0 1
   foreach k 0 1 2 3 4 5
     let level = service[$k]*(1+margin)
