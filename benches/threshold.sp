@@ -24,9 +24,9 @@ vref_src vref_drive 0 0.6
 rref vref_drive vref 10k
 
 * Sequencer outputs through 1 kOhm with 200 ps edges, 50 ns after each 10 MHz clock edge. A decision
-* starts every 40 clocks from 100 ns: the tap is selected and the preamplifier enabled at clock 0,
-* the latch clocked at clock 2, both released at clock 3 and below read at clock 4. The tap stays
-* selected until the next decision. The search sets each select's pulse for the taps it reads.
+* starts every 40 clocks from 4.1 us: the preamplifier is enabled at clock 0, the latch clocked at
+* clock 2, both released at clock 3 and below read at clock 4, where the next decision's tap is
+* selected. The search sets each select's pulse for the taps it reads.
 vsel0 sel_drive0 0 0
 vsel1 sel_drive1 0 0
 vsel2 sel_drive2 0 0
@@ -51,8 +51,8 @@ rsel8 sel_drive8 sel8 1k
 rsel9 sel_drive9 sel9 1k
 rsel10 sel_drive10 sel10 1k
 rsel11 sel_drive11 sel11 1k
-vsense sense_drive 0 pulse(0 {vdd} 150n 200p 200p 299.8n 4000n)
-vclk clk_drive 0 pulse(0 {vdd} 350n 200p 200p 99.8n 4000n)
+vsense sense_drive 0 pulse(0 {vdd} 4150n 200p 200p 299.8n 4000n)
+vclk clk_drive 0 pulse(0 {vdd} 4350n 200p 200p 99.8n 4000n)
 rsense sense_drive sense_enable 1k
 rclk clk_drive latch_clk 1k
 
@@ -91,13 +91,13 @@ foreach k 0 1 2 3 4 5
 end
 
 * read the service taps, one decision each, in rail order
-* rail_3v6's tap stays selected from the operating point until the first decision, so the mux
+* rail_3v6's tap stays selected from the operating point until the first tap is selected, so the mux
 * output starts on a tap as it does in the sequencer.
 foreach k 0 1 2 3 4
-  let start = 150n+$k*4000n
+  let start = 550n+$k*4000n
   alter vsel$k pulse = [ 0 $&vdd_level $&start 200p 200p 3999.8n 1 ]
 end
-alter vsel5 pulse = [ $&vdd_level 0 150n 200p 200p 19999.8n 24000n ]
+alter vsel5 pulse = [ $&vdd_level 0 550n 200p 200p 19999.8n 24000n ]
 
 * halve a 10% span 9 times, all rails at once
 let low = rail_target*0.95
@@ -109,9 +109,9 @@ while step < 9
     let level = middle[$k]
     alter vr$k dc = $&level
   end
-  tran 1n 20500n 0 200n
+  tran 1n 24500n 0 200n
   foreach k 0 1 2 3 4 5
-    let at_read = 499n+$k*4000n
+    let at_read = 4499n+$k*4000n
     meas tran below$k find v(below) at=$&at_read
     meas tran valid$k find v(valid) at=$&at_read
   end
@@ -149,17 +149,17 @@ foreach k 0 1 2 3 4 5
   alter vr$k dc = $&level
 end
 save below valid vref tap_s0 tap_s1 tap_s2 tap_s3 tap_s4 tap_s5
-tran 1n 20500n 0 200n
+tran 1n 24500n 0 200n
 foreach k 0 1 2 3 4 5
-  let at_before = 140n+$k*4000n
-  let at_end = 540n+$k*4000n
+  let at_before = 4140n+$k*4000n
+  let at_end = 4540n+$k*4000n
   meas tran before$k find v(tap_s$k) at=$&at_before
   meas tran high$k max v(tap_s$k) from=$&at_before to=$&at_end
   meas tran low$k min v(tap_s$k) from=$&at_before to=$&at_end
 end
-meas tran ref_before find v(vref) at=140n
-meas tran ref_high max v(vref) from=140n to=20500n
-meas tran ref_low min v(vref) from=140n to=20500n
+meas tran ref_before find v(vref) at=4140n
+meas tran ref_high max v(vref) from=4140n to=24500n
+meas tran ref_low min v(vref) from=4140n to=24500n
 foreach k 0 1 2 3 4 5
   let rise$k = high$k - before$k
   let fall$k = before$k - low$k
@@ -188,12 +188,12 @@ let kick_ref = $ref_kick
 
 * search the bleed taps over 200 mV above target, 7 halvings
 foreach k 0 1 2 3 4 5
-  let start = 150n+$k*4000n
+  let start = 550n+$k*4000n
   let bleed_select = $k+6
   alter vsel$k pulse = [ 0 0 0 200p 200p 1n 1 ]
   alter vsel$&bleed_select pulse = [ 0 $&vdd_level $&start 200p 200p 3999.8n 1 ]
 end
-alter vsel11 pulse = [ $&vdd_level 0 150n 200p 200p 19999.8n 24000n ]
+alter vsel11 pulse = [ $&vdd_level 0 550n 200p 200p 19999.8n 24000n ]
 let low = rail_target
 let high = rail_target+0.2
 let step = 0
@@ -203,9 +203,9 @@ while step < 7
     let level = middle[$k]
     alter vr$k dc = $&level
   end
-  tran 1n 20500n 0 200n
+  tran 1n 24500n 0 200n
   foreach k 0 1 2 3 4 5
-    let at_read = 499n+$k*4000n
+    let at_read = 4499n+$k*4000n
     meas tran below$k find v(below) at=$&at_read
     meas tran valid$k find v(valid) at=$&at_read
   end
@@ -243,18 +243,16 @@ echo "bleed thresholds found"
 
 * check decisions in sequence
 * Each rail is read on its service tap, its bleed tap and its service tap again in consecutive
-* decisions, with the rail just inside its band at each end, where the answers alternate. The
-* margin is 0.6%, because the charge left on the mux output by the previous tap moves a reading by
-* up to 1.3 mV at rail_0v6, whose two taps sit 60 mV apart.
+* decisions, with the rail just inside its band at each end, where the answers alternate.
 foreach k 0 1 2 3 4 5
-  let first = 150n+$k*12000n
+  let first = 550n+$k*12000n
   let second = first+4000n
   let bleed_select = $k+6
   alter vsel$k pulse = [ 0 $&vdd_level $&first 200p 200p 3999.8n 8000n 2 ]
   alter vsel$&bleed_select pulse = [ 0 $&vdd_level $&second 200p 200p 3999.8n 1 ]
 end
-alter vsel11 pulse = [ $&vdd_level 0 150n 200p 200p 63999.8n 68000n ]
-let margin = 0.006
+alter vsel11 pulse = [ $&vdd_level 0 550n 200p 200p 63999.8n 68000n ]
+let margin = 0.004
 foreach side 0 1
   foreach k 0 1 2 3 4 5
     let level = service[$k]*(1+margin)
@@ -263,9 +261,9 @@ foreach side 0 1
     end
     alter vr$k dc = $&level
   end
-  tran 1n 68500n 0 200n
+  tran 1n 72500n 0 200n
   foreach slot 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17
-    let at_read = 499n+$slot*4000n
+    let at_read = 4499n+$slot*4000n
     meas tran below$slot find v(below) at=$&at_read
     meas tran valid$slot find v(valid) at=$&at_read
   end

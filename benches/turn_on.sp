@@ -29,13 +29,14 @@ crail_3v6 rail_3v6 0 1u
 
 * rail generator, commanded by the bench in place of the sequencer
 xrails coil clamp_rtn rail_0v6 rail_1v2 rail_1v8 rail_2v4 rail_3v0 rail_3v6 vref vdd 0
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 sel0_in sel1_in sel2_in sel3_in sel4_in sel5_in arm_in dir_in short
-+ phase fire below kiers_rails
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 sel0_in sel1_in sel2_in sel3_in sel4_in sel5_in arm_in dir_in short
++ phase fire below valid kiers_rails
 
 * next stage of phase, fire and below, the sequencer's input bridges and wiring
 cwire_phase phase 0 10f
 cwire_fire fire 0 10f
 cwire_below below 0 10f
+cwire_valid valid 0 10f
 
 * Sequencer stand-ins at vdd level through 1 kOhm. The rails are filled
 * from the top down, one a cycle, because each fill drains the tank and the

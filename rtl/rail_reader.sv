@@ -77,14 +77,18 @@ module rail_reader (
     assign source_rail  = active_gives ? active_rail : RAIL_1V8;
     assign sink_rail    = active_gives ? RAIL_1V8 : active_rail;
 
-    // Pick the tap of each slot
+    // Pick the tap of the next slot
     logic [3:0] next_tap;
     logic       use_other;
+
+    logic [2:0] next_slot;
+
+    assign next_slot = 3'(slot + 3'd1);
 
     always_comb begin
         use_other = 1'b0;
         next_tap  = other_tap;
-        case (slot)
+        case (next_slot)
             3'd0, 3'd4: if (source_known) next_tap = service_tap(source_rail); else use_other = 1'b1;
             3'd1, 3'd5: if (sink_known) next_tap = bleed_tap(sink_rail); else use_other = 1'b1;
             3'd2:       next_tap = bleed_tap(RAIL_3V6);
@@ -94,6 +98,8 @@ module rail_reader (
     end
 
     // Decision timing within a slot
+    // The next slot's tap is selected right after this slot's decision, so that the charge the mux
+    // output carries over from the last tap has 3.6 us to leave the hold capacitor before it is read.
     logic [3:0] tap;
     logic       reading;
     logic       read_clk;
@@ -110,18 +116,19 @@ module rail_reader (
             latch_clk    <= 1'b0;
             other_tap    <= '0;
         end else begin
-            if (slot_start) begin
-                tap          <= next_tap;
-                tap_sel      <= 12'(1) << next_tap;
+            if (slot_start)
                 sense_enable <= 1'b1;
-                if (use_other)
-                    other_tap <= (other_tap == 4'd11) ? '0 : other_tap + 4'd1;
-            end
             if (slot_clock == LATCH_ON)
                 latch_clk <= 1'b1;
             if (slot_clock == LATCH_OFF) begin
                 latch_clk    <= 1'b0;
                 sense_enable <= 1'b0;
+            end
+            if (slot_clock == SAMPLE) begin
+                tap     <= next_tap;
+                tap_sel <= 12'(1) << next_tap;
+                if (use_other)
+                    other_tap <= (other_tap == 4'd11) ? '0 : other_tap + 4'd1;
             end
         end
     end
