@@ -61,13 +61,13 @@ xstim rail_0v6 rail_1v2 rail_1v8 rail_2v4 rail_3v0 rail_3v6 electrode
 + el_sel0 el_sel1 el_sel2 el_sel3 el_sel4 el_sel5 el_sel6 vdd 0 kiers_stim
 
 * count the conducting switches, a device counting once its gate passes half swing
-bclosed closed 0 v={((v(xstim.xswitch0.gate_n) > v(rail_3v6)/2) || (v(xstim.xswitch0.gate_p) < v(rail_3v6)/2) ? 1 : 0)
-+ + ((v(xstim.xswitch1.gate_n) > v(rail_3v6)/2) || (v(xstim.xswitch1.gate_p) < v(rail_3v6)/2) ? 1 : 0)
-+ + ((v(xstim.xswitch2.gate_n) > v(rail_3v6)/2) || (v(xstim.xswitch2.gate_p) < v(rail_3v6)/2) ? 1 : 0)
-+ + ((v(xstim.xswitch3.gate_n) > v(rail_3v6)/2) || (v(xstim.xswitch3.gate_p) < v(rail_3v6)/2) ? 1 : 0)
-+ + ((v(xstim.xswitch4.gate_n) > v(rail_3v6)/2) || (v(xstim.xswitch4.gate_p) < v(rail_3v6)/2) ? 1 : 0)
-+ + ((v(xstim.xswitch5.gate_n) > v(rail_3v6)/2) || (v(xstim.xswitch5.gate_p) < v(rail_3v6)/2) ? 1 : 0)
-+ + ((v(xstim.xswitch6.gate_n) > v(rail_3v6)/2) || (v(xstim.xswitch6.gate_p) < v(rail_3v6)/2) ? 1 : 0)}
+bclosed closed 0 v={((v(xstim.on0) > v(rail_3v6)/2) || (v(xstim.onb0) < v(rail_3v6)/2) ? 1 : 0)
++ + ((v(xstim.on1) > v(rail_3v6)/2) || (v(xstim.onb1) < v(rail_3v6)/2) ? 1 : 0)
++ + ((v(xstim.on2) > v(rail_3v6)/2) || (v(xstim.onb2) < v(rail_3v6)/2) ? 1 : 0)
++ + ((v(xstim.on3) > v(rail_3v6)/2) || (v(xstim.onb3) < v(rail_3v6)/2) ? 1 : 0)
++ + ((v(xstim.on4) > v(rail_3v6)/2) || (v(xstim.onb4) < v(rail_3v6)/2) ? 1 : 0)
++ + ((v(xstim.on5) > v(rail_3v6)/2) || (v(xstim.onb5) < v(rail_3v6)/2) ? 1 : 0)
++ + ((v(xstim.on6) > v(rail_3v6)/2) || (v(xstim.onb6) < v(rail_3v6)/2) ? 1 : 0)}
 
 .save v(closed) v(el_sel3)
 .tran 5n 64u

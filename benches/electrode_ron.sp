@@ -21,7 +21,7 @@ vsel sel_source 0 pwl(0 0 20n 0 20.2n {vdd})
 .subckt position rail electrode sel_source vdd rail_3v6 vss
 rsel sel_source sel 1k
 xshift sel on onb vdd rail_3v6 vss level_up
-xswitch rail electrode on rail_3v6 vss electrode_switch
+xswitch rail electrode on onb rail_3v6 vss electrode_switch
 * wire-load estimate
 cwire electrode vss 1p
 itest vss electrode {itest}
