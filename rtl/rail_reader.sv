@@ -20,7 +20,8 @@ module rail_reader (
     output logic [5:0]  reached_low,
     output logic [5:0]  reached_high,
     output logic        surplus_up,
-    output logic        surplus_down
+    output logic        surplus_down,
+    output logic        rail_3v6_up
 );
 
     localparam int SLOT_CLOCKS = 40;
@@ -176,6 +177,7 @@ module rail_reader (
     assign high         = agree_above[11:6];
     assign reached_low  = fresh[5:0] & ~newest_below[5:0];
     assign reached_high = fresh[11:6] & newest_below[11:6];
+    assign rail_3v6_up  = newest_valid[5] & ~newest_below[5];
 
     // Step the surplus short on each new agreeing pair of rail_3v6's taps
     logic pair_below, pair_above;

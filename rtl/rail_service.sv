@@ -13,6 +13,7 @@ module rail_service (
     input  logic [5:0] reached_high,
     input  logic       surplus_up,
     input  logic       surplus_down,
+    input  logic       rail_3v6_up,
     output logic [5:0] ref_sel,
     output logic       arm,
     output logic       dir,
@@ -92,6 +93,18 @@ module rail_service (
         end
     end
 
+    // Start-up lasts until rail_3v6 first reads above its service tap. Until then the comparator,
+    // which runs from rail_3v6, cannot see the crossings of the low rails, so they are filled a fixed
+    // time after the fall of phase whatever the comparator says.
+    logic starting;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)          starting <= 1'b1;
+        else if (rail_3v6_up) starting <= 1'b0;
+
+    logic forced;
+    assign forced = starting && rail != RAIL_3V6;
+
     // Window history of each rail
     logic [2:0] extra [6];
     service_t   last_service [6];
@@ -150,7 +163,7 @@ module rail_service (
                         if (kind == BLEED) begin
                             dir_next   = 1'b1;
                             state_next = BLEED_WAIT;
-                        end else if (fire_sync || missed[rail]) begin
+                        end else if (forced || fire_sync || missed[rail]) begin
                             state_next = TIMED_WAIT;
                         end else begin
                             arm_next   = 1'b1;
@@ -179,7 +192,12 @@ module rail_service (
                     count_next = count + 5'd1;
                     if (count >= TIMED_CLOCKS) begin
                         arm_next = 1'b1;
-                        if (fire_meta) begin
+                        if (forced) begin
+                            // Close the switch at once by making out XOR dir true
+                            dir_next   = !fire_meta;
+                            count_next = 5'(BASE_CLOCKS - 1) + 5'(window_extra);
+                            state_next = WINDOW;
+                        end else if (fire_meta) begin
                             count_next = 5'(BASE_CLOCKS - 1) + 5'(window_extra);
                             state_next = WINDOW;
                         end else begin
@@ -206,6 +224,7 @@ module rail_service (
                 WINDOW: begin
                     if (count == '0) begin
                         arm_next       = 1'b0;
+                        dir_next       = 1'b0;
                         last_rail_next = rail;
                         state_next     = IDLE;
                     end else begin

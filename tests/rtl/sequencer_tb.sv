@@ -105,7 +105,7 @@ module sequencer_tb;
         for (int k = 0; k < 6; k++) begin
             if (!arm) closed[k] = 1'b0;
             else if (ref_sel[k] && (fire ^ dir)) closed[k] = 1'b1;
-            if (closed[k]) rail[k] = rail[k] + (dir ? -fill_rate : fill_rate);
+            if (closed[k]) rail[k] = rail[k] + ((coil > rail[k]) ? fill_rate : -fill_rate);
         end
         if (arm && dir && ref_sel[5]) arms_3v6_bleed++;
     end
@@ -433,6 +433,30 @@ module sequencer_tb;
         count_shorts(16, late_shorts);
         check("short stepped down to none below the service tap", late_shorts == 0,
               $sformatf("(last short ended %0.0f us ago)", gap / 1000));
+
+        // Start-up from rail_3v6 at 3.0 V with a comparator that never sees the low rails
+        $display("start-up with the low rails empty");
+        rst_n = 1'b0;
+        fill_rate = 0.4e-3;
+        settle_rails();
+        rail[5] = 3.0;
+        rail[2] = 0.0;
+        offset = -5.0;
+        wait_cycles(5);
+        rst_n = 1'b1;
+        wait (arm && ref_sel[2]);
+        #1;
+        $sformat(detail, "(%0.0f ns after the fall of phase)", arm_rise - phase_fall_at);
+        check("empty rail closed a fixed time after the fall of phase", !phase && arm_rise - phase_fall_at >= 300
+              && arm_rise - phase_fall_at <= 800, detail);
+        #10;
+        check("switch closed although the comparator reads the coil below the rail", closed[2]);
+        @(negedge arm);
+        #1;
+        check("forced window counted from arm", arm_fall - arm_rise == 2 * PERIOD,
+              $sformatf("(%0.0f ns)", arm_fall - arm_rise));
+        check("empty rail filled", rail[2] > 0.0, $sformatf("(%0.3f V)", rail[2]));
+        offset = -1e-3;
 
         $display("directed_failures = %0d", failed);
         $display("%0d passed, %0d failed", passed, failed);
