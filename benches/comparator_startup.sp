@@ -18,8 +18,8 @@ xcomparator coil ref out outb rail_3v6 0 comparator
 
 * next stage
 * With no coil in this bench the drivers' vmax sits on rail_3v6
-xdriver0 0 0 0 out outb gate_n0 gate_p0 window0 rail_3v6 rail_3v6 0 switch_driver
-xdriver1 0 0 0 out outb gate_n1 gate_p1 window1 rail_3v6 rail_3v6 0 switch_driver
+xdriver0 0 rail_3v6 0 0 rail_3v6 out outb gate_n0 gate_p0 rail_3v6 rail_3v6 0 switch_driver
+xdriver1 0 rail_3v6 0 0 rail_3v6 out outb gate_n1 gate_p1 rail_3v6 rail_3v6 0 switch_driver
 
 * Start every node at 0 V, because the supply starts there
 .ic v(rail_3v6)=0

@@ -23,12 +23,12 @@ xcomparator coil ref out outb rail_3v6 0 comparator
 
 * next stage: six idle drivers
 * With no coil in this bench the drivers' vmax sits on rail_3v6
-xdriver0 0 0 0 out outb gate_n0 gate_p0 window0 rail_3v6 rail_3v6 0 switch_driver
-xdriver1 0 0 0 out outb gate_n1 gate_p1 window1 rail_3v6 rail_3v6 0 switch_driver
-xdriver2 0 0 0 out outb gate_n2 gate_p2 window2 rail_3v6 rail_3v6 0 switch_driver
-xdriver3 0 0 0 out outb gate_n3 gate_p3 window3 rail_3v6 rail_3v6 0 switch_driver
-xdriver4 0 0 0 out outb gate_n4 gate_p4 window4 rail_3v6 rail_3v6 0 switch_driver
-xdriver5 0 0 0 out outb gate_n5 gate_p5 window5 rail_3v6 rail_3v6 0 switch_driver
+xdriver0 0 rail_3v6 0 0 rail_3v6 out outb gate_n0 gate_p0 rail_3v6 rail_3v6 0 switch_driver
+xdriver1 0 rail_3v6 0 0 rail_3v6 out outb gate_n1 gate_p1 rail_3v6 rail_3v6 0 switch_driver
+xdriver2 0 rail_3v6 0 0 rail_3v6 out outb gate_n2 gate_p2 rail_3v6 rail_3v6 0 switch_driver
+xdriver3 0 rail_3v6 0 0 rail_3v6 out outb gate_n3 gate_p3 rail_3v6 rail_3v6 0 switch_driver
+xdriver4 0 rail_3v6 0 0 rail_3v6 out outb gate_n4 gate_p4 rail_3v6 rail_3v6 0 switch_driver
+xdriver5 0 rail_3v6 0 0 rail_3v6 out outb gate_n5 gate_p5 rail_3v6 rail_3v6 0 switch_driver
 cgate_n0 gate_n0 0 1p
 cgate_n1 gate_n1 0 1p
 cgate_n2 gate_n2 0 1p

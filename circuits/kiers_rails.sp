@@ -16,7 +16,7 @@
 + latch_clk ref_sel0 ref_sel1 ref_sel2 ref_sel3 ref_sel4 ref_sel5 arm dir short phase fire below
 
 * coil clamp, return and short switches
-xclamp coil coil_rtn win0 win1 win2 win3 win4 win5 short_h rail_3v6 vss clamp
+xclamp coil coil_rtn gate_n0 gate_n1 gate_n2 gate_n3 gate_n4 gate_n5 short_h rail_3v6 vss clamp
 
 * rail switches and their drivers
 * Off switches hold gate_p at vmax, because the coil peaks above rail_3v6.
@@ -27,12 +27,12 @@ xsw2 coil rail_1v8 gate_n2 gate_p2 rail_3v6 vss rail_switch
 xsw3 coil rail_2v4 gate_n3 gate_p3 rail_3v6 vss rail_switch
 xsw4 coil rail_3v0 gate_n4 gate_p4 rail_3v6 vss rail_switch
 xsw5 coil rail_3v6 gate_n5 gate_p5 rail_3v6 vss rail_switch
-xdrv0 arm_h sel_h0 dir_h out outb gate_n0 gate_p0 win0 vmax rail_3v6 vss switch_driver
-xdrv1 arm_h sel_h1 dir_h out outb gate_n1 gate_p1 win1 vmax rail_3v6 vss switch_driver
-xdrv2 arm_h sel_h2 dir_h out outb gate_n2 gate_p2 win2 vmax rail_3v6 vss switch_driver
-xdrv3 arm_h sel_h3 dir_h out outb gate_n3 gate_p3 win3 vmax rail_3v6 vss switch_driver
-xdrv4 arm_h sel_h4 dir_h out outb gate_n4 gate_p4 win4 vmax rail_3v6 vss switch_driver
-xdrv5 arm_h sel_h5 dir_h out outb gate_n5 gate_p5 win5 vmax rail_3v6 vss switch_driver
+xdrv0 arm_h armb_h sel_h0 dir_h dirb_h out outb gate_n0 gate_p0 vmax rail_3v6 vss switch_driver
+xdrv1 arm_h armb_h sel_h1 dir_h dirb_h out outb gate_n1 gate_p1 vmax rail_3v6 vss switch_driver
+xdrv2 arm_h armb_h sel_h2 dir_h dirb_h out outb gate_n2 gate_p2 vmax rail_3v6 vss switch_driver
+xdrv3 arm_h armb_h sel_h3 dir_h dirb_h out outb gate_n3 gate_p3 vmax rail_3v6 vss switch_driver
+xdrv4 arm_h armb_h sel_h4 dir_h dirb_h out outb gate_n4 gate_p4 vmax rail_3v6 vss switch_driver
+xdrv5 arm_h armb_h sel_h5 dir_h dirb_h out outb gate_n5 gate_p5 vmax rail_3v6 vss switch_driver
 
 * coil against the selected rail
 xcmp coil ref out outb rail_3v6 vss comparator
