@@ -26,9 +26,16 @@ xp_short_b short_b short rail_3v6 rail_3v6 sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0
 xn_short_b short_b short vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=1 ad=4.0 as=4.0 pd=17.0 ps=17.0  $ drives both last stages, short is not timed
 
 * drive the return switch while a window is open or short is high
-xp_ret_win ret_gate idle rail_3v6 rail_3v6 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=1 m=10 ad=10 as=10 pd=41 ps=41  $ closes the return switch with the rail switch
-xp_ret_short ret_gate short_b rail_3v6 rail_3v6 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=1 m=4 ad=10 as=10 pd=41 ps=41  $ short is not timed
-xn_ret_idle ret_gate idle ret_x vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=1 m=5 ad=10 as=10 pd=41 ps=41  $ two in series open it in about 1 ns
+* Both pull-ups are fed through a device gated by coil_rtn, so the return
+* switch cannot close while coil_rtn carries the negative half-cycle. This
+* also keeps it open when a testbench starts the tank with every gate at 0 V.
+xp_ret_guard ret_supply coil_rtn rail_3v6 rail_3v6 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=1 m=20 ad=10 as=10 pd=41 ps=41  $ twice the pull-up, so it costs under 1 ns
+xp_ret_win ret_gate idle ret_supply rail_3v6 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=1 m=10 ad=10 as=10 pd=41 ps=41  $ closes the return switch with the rail switch
+xp_ret_short ret_gate short_b ret_supply rail_3v6 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=1 m=4 ad=10 as=10 pd=41 ps=41  $ short is not timed
+* The resistor slows the return switch's opening to about 50 ns after the
+* rail switch opens, so that coil_rtn is held until the pair takes over.
+xr_ret_hold ret_gate ret_slow vss sky130_fd_pr__res_high_po_0p35 l=7  $ 7.6 kOhm into the 5 pF gate
+xn_ret_idle ret_slow idle ret_x vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=1 m=5 ad=10 as=10 pd=41 ps=41  $ opens it in under 1 ns on its own
 xn_ret_short ret_x short_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=1 m=5 ad=10 as=10 pd=41 ps=41  $ two in series open it in about 1 ns
 * 3 mm for under 1 Ohm
 xn_return coil_rtn ret_gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=1 m=300 ad=5.0 as=5.0 pd=21.0 ps=21.0  $ under 1 Ohm
