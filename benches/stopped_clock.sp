@@ -11,7 +11,7 @@ adelay window window_late stop_delay
 .model stop_delay d_buffer(rise_delay=100n fall_delay=1n)
 ahigh high logic_high
 .model logic_high d_pullup
-astop high window_late ~ ~ stopped running stop_flop
+astop high window_late NULL NULL stopped running stop_flop
 .model stop_flop d_dff
 agate [clk running] clk_gated clock_gate
 .model clock_gate d_and
