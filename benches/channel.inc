@@ -1,10 +1,9 @@
 * KIERS channel environment
-* The including deck sets the .params below and instantiates the channel on these nets.
+* The including deck sets the .params below, coil_frequency among them, and instantiates the
+* channel on these nets.
 
 * secondary coil, Q = 20, open-circuit peak vcoil
-* coil_delay moves the coil against the clock.
-.param coil_delay=0
-vemf coil_emf coil_rtn sin(0 {vcoil/20} 125k {coil_delay} 0 0)
+vemf coil_emf coil_rtn sin(0 {vcoil/20} {coil_frequency} 0 0 0)
 rcoil coil_emf coil_r 1.85
 lcoil coil_r coil 47u
 vtune coil coil_tune 0
@@ -12,7 +11,7 @@ ctune coil_tune coil_rtn 34.5n
 
 * Charge the tuning capacitor to -vcoil in the first 100 ns, so that the tank starts in its
 * steady state (current zero, coil_rtn at its peak) instead of needing 200 us to build up.
-ikick coil coil_rtn pulse(0 {34.5n*vcoil/100n} {coil_delay} 1n 1n 98n 1)
+ikick coil coil_rtn pulse(0 {34.5n*vcoil/100n} 0 1n 1n 98n 1)
 
 * rail capacitors, off chip
 c0v6 rail_0v6 0 1u

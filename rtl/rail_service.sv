@@ -33,9 +33,10 @@ module rail_service (
     // The longest window must deliver at most 0.8 of the rail's 60 mV band at a 5.0 V peak.
     function automatic logic [2:0] extra_limit(input logic [2:0] k);
         case (k)
-            3'd0, 3'd1, 3'd2: return 3'd2;
-            3'd3, 3'd4:       return 3'd3;
-            default:          return 3'd0;
+            3'd0:       return 3'd1;
+            3'd1, 3'd2: return 3'd2;
+            3'd3, 3'd4: return 3'd3;
+            default:    return 3'd0;
         endcase
     endfunction
 
