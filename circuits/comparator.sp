@@ -2,16 +2,22 @@
 .subckt comparator coil ref out outb rail_3v6 vss
 
 * divide the coil, with lead
-xr_coil_in coil coil_div vss sky130_fd_pr__res_high_po_0p69 l=1680
-xr_coil_up rail_3v6 coil_div vss sky130_fd_pr__res_high_po_0p69 l=1680
-xr_coil_dn coil_div vss vss sky130_fd_pr__res_high_po_0p69 l=1260
-* 227 fF cancels the divider pole and predicts about 30 ns
-xc_lead coil coil_div sky130_fd_pr__cap_mim_m3_1 w=10 l=11
+* The divider takes 0.3 of the input and 0.28 of rail_3v6 (14:15:10 of one 66 um unit),
+* which keeps rail_3v6's own crossing fast enough with rail_3v6 at 3.0 V during start-up.
+xr_coil_in coil coil_div vss sky130_fd_pr__res_high_po_0p69 l=924  $ 131 kOhm at the node, 20 fF of wiring moves turn-on by about 2.6 ns
+xr_coil_up rail_3v6 coil_div vss sky130_fd_pr__res_high_po_0p69 l=990  $ 15 units, 0.28 of rail_3v6
+xr_coil_dn coil_div vss vss sky130_fd_pr__res_high_po_0p69 l=660  $ 10 units
+* The lead is filtered through its own resistor, so the fast rise of the coil as the clamp
+* lets go does not fire rail_1v2 early.
+xr_lead coil lead vss sky130_fd_pr__res_high_po_0p69 l=317  $ 150 kOhm, 44 ns with the lead
+xc_lead lead coil_div sky130_fd_pr__cap_mim_m3_1 w=12 l=11.8  $ 290 fF puts turn-on midway between ss and ff
 
 * divide the reference
-xr_ref_in ref ref_div vss sky130_fd_pr__res_high_po_0p69 l=1680
-xr_ref_up rail_3v6 ref_div vss sky130_fd_pr__res_high_po_0p69 l=1680
-xr_ref_dn ref_div vss vss sky130_fd_pr__res_high_po_0p69 l=1260
+* Same ratios on a 120 um unit. The higher impedance saves 2 uA, because ref only moves
+* between services.
+xr_ref_in ref ref_div vss sky130_fd_pr__res_high_po_0p69 l=1680  $ 14 units, 238 kOhm at the node
+xr_ref_up rail_3v6 ref_div vss sky130_fd_pr__res_high_po_0p69 l=1800  $ 15 units
+xr_ref_dn ref_div vss vss sky130_fd_pr__res_high_po_0p69 l=1200  $ 10 units
 
 * compare in the Bazes amplifier
 * 25 um^2 input devices for offset under 6 mV at 3 sigma
