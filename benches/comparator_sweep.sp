@@ -3,17 +3,16 @@ KIERS comparator crossings over six rails
 .include ../circuits/switch_driver.sp
 
 .param vdd=1.8 vcoil=4.5
-.param rail=1.8
-.param omega={2*3.14159265*125e3}
-.param peak={min(vcoil, 4.2)}
+.param rail=1.8 supply=3.6
+* The well diodes hold the coil about 0.6 V above rail_3v6.
+.param peak={min(vcoil, supply+0.6)}
 
 * supplies
 vvdd vdd 0 {vdd}
 rvdd vdd 0 1meg
-v3v6 rail_3v6 0 3.6
+v3v6 rail_3v6 0 {supply}
 
-* Coil held at 0 V, then a positive half-cycle that peaks near 4.2 V as the
-* well diodes allow
+* Coil held at 0 V, then a positive half-cycle
 vcoil coil_src 0 sin(0 {peak} 125k 2.5u)
 rcoil coil_src coil 10
 vrail rail_src 0 {rail}
@@ -62,8 +61,29 @@ foreach level 0.6 1.2 1.8 2.4 3.0 3.6
   let out_ua = out_branch*1e6
   let supply_low_ua = -supply_low*1e6
   let supply_high_ua = -supply_high*1e6
+
+  * supply current over a coil cycle, half of it held at 0 V
+  meas tran supply_held avg i(v3v6) from=0.5u to=2.5u
+  meas tran supply_half avg i(v3v6) from=2.5u to=6.5u
+  let supply_cycle_ua = -(supply_held + supply_half)/2*1e6
   echo "rail $level V"
-  print delay_ns bias_ua out_ua supply_low_ua supply_high_ua
+  print delay_ns bias_ua out_ua supply_low_ua supply_high_ua supply_cycle_ua
 end
+
+* compare rail_3v6 with itself at 3.1 V
+* The well diodes alone lift rail_3v6 only to about 3.2 V at ss, 0 C and a 4.0 V peak,
+* so its own crossing must fire below that.
+alterparam supply = 3.1
+alterparam rail = 3.1
+reset
+save v(coil) v(out) @m.xcomparator.xn_coil.msky130_fd_pr__nfet_g5v0d10v5[id]
+tran 0.5n 6.6u 0 2n
+meas tran crossing when v(coil)=3.1 rise=1
+meas tran fired when v(out)=1.55 rise=1 from=1.5u
+meas tran startup_branch find @m.xcomparator.xn_coil.msky130_fd_pr__nfet_g5v0d10v5[id] at=$&crossing
+let startup_delay_ns = (fired - crossing)*1e9
+let startup_branch_ua = startup_branch*1e6
+echo "rail_3v6 at 3.1 V"
+print startup_delay_ns startup_branch_ua
 .endc
 .end
