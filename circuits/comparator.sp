@@ -4,7 +4,7 @@
 * divide the coil, with lead
 * The divider takes 0.3 of the input and 0.28 of rail_3v6 (14:15:10 of one 66 um unit),
 * which keeps rail_3v6's own crossing fast enough with rail_3v6 at 3.0 V during start-up.
-xr_coil_in coil coil_div vss sky130_fd_pr__res_high_po_0p69 l=924  $ 131 kOhm at the node, 20 fF of wiring moves turn-on by about 2.6 ns
+xr_coil_in coil coil_div vss sky130_fd_pr__res_high_po_0p69 l=924  $ 131 kOhm at the node, so 20 fF of wiring moves turn-on by under 3.5 ns
 xr_coil_up rail_3v6 coil_div vss sky130_fd_pr__res_high_po_0p69 l=990  $ 15 units, 0.28 of rail_3v6
 xr_coil_dn coil_div vss vss sky130_fd_pr__res_high_po_0p69 l=660  $ 10 units
 * The lead is filtered through its own resistor, so the fast rise of the coil as the clamp
