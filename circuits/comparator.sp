@@ -13,8 +13,8 @@ xr_lead coil lead vss sky130_fd_pr__res_high_po_0p69 l=317  $ 150 kOhm, 44 ns wi
 xc_lead lead coil_div sky130_fd_pr__cap_mim_m3_1 w=12 l=11.8  $ 290 fF puts turn-on midway between ss and ff
 
 * divide the reference
-* Same ratios on a 120 um unit. The higher impedance saves 2 uA, because ref only moves
-* between services.
+* Same ratios on a 120 um unit. It keeps the higher impedance, which saves 2 uA, because
+* ref is steady while the coil crosses it.
 xr_ref_in ref ref_div vss sky130_fd_pr__res_high_po_0p69 l=1680  $ 14 units, 238 kOhm at the node
 xr_ref_up rail_3v6 ref_div vss sky130_fd_pr__res_high_po_0p69 l=1800  $ 15 units
 xr_ref_dn ref_div vss vss sky130_fd_pr__res_high_po_0p69 l=1200  $ 10 units
