@@ -116,7 +116,7 @@ off 0.6 V rail at a 4.5 V peak from 125 uA to 1.56 uA at tt (83 to 1.69 uA at ss
 The rest comes from vmax lagging the rising coil by 0.3 to 0.45 V, and stays listed in
 `signoff/pending`.
 
-## StrongARM decisions left unresolved in the whole channel (open)
+## StrongARM decisions left unresolved in the whole channel
 In the whole-channel decks about a quarter of the StrongARM's decisions with the tap 5 to 10 mV from
 vref never resolve: both outputs sit near 0.85 V for the whole 100 ns clock pulse, the SR latch keeps
 the previous tap's answer, and a rail in band is filled or bled. It happens with the decks' 1% tolerance
@@ -124,8 +124,8 @@ and device bypass and, less often, at 0.1% tolerance without bypass and with 5 n
 reaches the tap input about 20 mV harder than vref at the start of the decision, which leaves the pair
 almost balanced. The threshold bench, which steps at 50 ps and decides from a known state, does not
 show it. The sequencer now decides a second time before any fill or bleed and acts only on two
-agreeing answers, which turns most unresolved decisions into no service. The StrongARM itself still
-needs a stronger first regeneration or a preamplifier.
+agreeing answers, which turns most unresolved decisions into no service. The StrongARM itself
+needed a preamplifier and a valid output, which the entries below describe.
 
 
 ## Switch driver set without its condition in the whole channel
@@ -146,3 +146,62 @@ The first whole pulse on transistors (before the gate supply and the second deci
 bypass) gave 88.0% of the linear source's energy and 0.31 uC in the smaller phase. The return rail
 rose from 1.83 V to 2.59 V and rail_3v6 fell to 3.21 V, because the faults above filled and bled rails
 in band. It stays listed until the loop holds the rails in the whole channel.
+
+## Whole-cycle surplus short replaced
+The whole-cycle short starved every other rail while it lasted and, once rail_3v6 stayed above its
+bleed tap, shorted cycle after cycle until the tank collapsed. The short is now partial and starts
+in the late negative half-cycle.
+
+## Short raised after the fall of phase dumped the tuning capacitor
+A short that started at the synchronised fall of phase found the coil already 0.5 to 1.4 V up, so
+each one dumped 8 to 34 nJ of the tuning capacitor into the switch. In a 2 ms pulse slice at tt two
+periods of short a cycle brought the coil's peak from 4.4 V to under 2.1 V, and no upper rail could
+be filled. The short is now raised in the late negative half, where the clamp already holds the
+coil at 0 V, and the clamp closes its return side only once coil_rtn falls below about 0.9 V.
+
+## Shortest short took a tenth of the tank's energy
+The tank loses about 31% of its energy a cycle to its own resistance, so any extra loss of a few
+percent moves its peak by as much. Even one period of short, with the return side closed at 0.9 V,
+took about 28 nJ a cycle against a surplus of a few nanojoules at 4.5 V, and the peak fell from
+4.4 V to about 3.2 V. The sequencer now shorts a number of cycles in sixteen, each for the shortest
+time, set by a level that steps up and down with rail_3v6's readings.
+
+## Short level wound up while rail_3v6 sat above its bleed tap
+rail_3v6 comes down only through its own load of about 20 uA, so once the diodes had lifted it past
+its bleed tap it stayed there for tens of cycles after the surplus had stopped, and the short kept
+growing. rail_3v6 is now bled like any other rail, which brings it back into its band within a few
+cycles. The bled charge goes to the tank, and the short then removes it.
+
+## Charge left on the mux output moved the next reading
+The tap mux output and the preamplifier's input hold about 180 fF at the last tap's voltage. At
+rail_0v6, whose two taps sit about 55 mV apart, connecting the next tap moved its hold capacitor by
+up to 1.3 mV, which decays with the ladder's 2.4 to 4 us time constant, and 8 of 30 threshold samples
+at ss failed the bench's 0.4% sequence check. The sequencer now selects each tap right after the
+previous decision, 3.6 us before it is read, and the threshold bench follows that timing.
+
+## Sequencer idle estimate of 30.7 uW
+In the split sequencer the service's per-rail history registers were clocked whenever any rail read
+inside its band, which is almost always. Their clock gate now opens only when a register changes,
+and the idle estimate is 13.7 uW.
+
+## Rails pulled below ground at start-up
+With rail_3v6 at 3.0 V the comparator cannot see the crossings of nearly empty rails, and fills
+armed in the negative half fired on its offset while the coil sat near 0 V, pulling rail_0v6 and
+rail_1v2 to -0.09 V in a 1 ms start-up slice at tt. Until rail_3v6 first reads above its service tap,
+every other rail is now filled a fixed time after the synchronised fall of phase, whatever the
+comparator says.
+
+## Stopped clock lifted rail_0v6 to 0.72 V
+With the clock stopped 100 ns into a rail_0v6 fill, the 1.2 us one-shot let about 140 nC into
+rail_0v6, from 0.58 V to 0.724 V at tt. rail_0v6's driver now has a shorter one-shot (0.76 us at tt),
+which is still longer than any window the sequencer gives that rail, and the rail stays at 0.684 V.
+
+## Longest rail_0v6 window over 80% of its band
+At a 5.0 V peak and ff the window_limit bench measured 51.6 nC in rail_0v6's longest window with two
+extra clock periods, 86% of its 60 mV band. rail_0v6 now gets one extra period at most.
+
+## Co-simulator does not survive a second analysis
+A window_charge deck that stepped the coil's phase with alterparam and reset, or with alter and a
+second tran, lost d_cosim's ports ("mismatched XSPICE/co-simulator input counts: 24/0"). The deck now
+runs one analysis with the coil 0.03% slow against the clock, so the crossing walks through every
+phase of the clock and each of about twenty windows is measured.
