@@ -9,6 +9,7 @@ module sequencer_tb;
     localparam real PEAK = 4.5;
     localparam real SERVICE_MARGIN = 0.0;
     localparam real BLEED_MARGIN = 0.06;
+    localparam real TICK = 5.0;
 
     logic        clk = 1'b0;
     logic        rst_n = 1'b0;
@@ -53,7 +54,7 @@ module sequencer_tb;
     real  coil = 0.0;
     logic phase_model = 1'b1;
 
-    always #1 begin
+    always #(TICK) begin
         real t;
         t = $realtime - 2 * HALF_CYCLE * $floor($realtime / (2 * HALF_CYCLE));
         phase_model = t < HALF_CYCLE;
@@ -73,7 +74,7 @@ module sequencer_tb;
         for (int k = 0; k < 6; k++) if (ref_sel[k]) selected = k;
     end
 
-    always #1 comparator = coil + offset > rail[selected];
+    always #(TICK) comparator = coil + offset > rail[selected];
     assign fire = comparator;
 
     function automatic real target(input int k);
@@ -101,11 +102,11 @@ module sequencer_tb;
     int         bleeds [6];
     int         arms_3v6_bleed = 0;
 
-    always #1 begin
+    always #(TICK) begin
         for (int k = 0; k < 6; k++) begin
             if (!arm) closed[k] = 1'b0;
             else if (ref_sel[k] && (fire ^ dir)) closed[k] = 1'b1;
-            if (closed[k]) rail[k] = rail[k] + ((coil > rail[k]) ? fill_rate : -fill_rate);
+            if (closed[k]) rail[k] = rail[k] + TICK * ((coil > rail[k]) ? fill_rate : -fill_rate);
         end
         if (arm && dir && ref_sel[5]) arms_3v6_bleed++;
     end
@@ -124,7 +125,7 @@ module sequencer_tb;
     end
     always @(posedge arm) arm_rise = $realtime;
     logic [5:0] closed_during_arm = '0;
-    always #1 closed_during_arm = arm ? (closed_during_arm | closed) : '0;
+    always #(TICK) closed_during_arm = arm ? (closed_during_arm | closed) : '0;
 
     always @(negedge arm) begin
         arm_fall = $realtime;
@@ -449,7 +450,7 @@ module sequencer_tb;
         $sformat(detail, "(%0.0f ns after the fall of phase)", arm_rise - phase_fall_at);
         check("empty rail closed a fixed time after the fall of phase", !phase && arm_rise - phase_fall_at >= 300
               && arm_rise - phase_fall_at <= 800, detail);
-        #10;
+        #(2 * TICK);
         check("switch closed although the comparator reads the coil below the rail", closed[2]);
         @(negedge arm);
         #1;
