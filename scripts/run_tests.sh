@@ -9,8 +9,8 @@ failed=0
 echo "run_tests: unit tests of the project's scripts"
 "$python" -m pytest -q tests/scripts || failed=1
 
-# The sequencer's Icarus testbenches run inside signoff, as the benches logic and sequencer_cases
 # Print what is still open
+# The sequencer's Icarus testbenches run inside signoff, as the benches logic and sequencer_cases.
 echo "run_tests: open items in signoff/pending"
 cat signoff/pending
 
