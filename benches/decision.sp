@@ -24,12 +24,13 @@ vref_src vref_drive 0 0.6
 rref vref_drive vref 10k
 
 * Sequencer outputs through 1 kOhm with 200 ps edges, changing 50 ns after each 10 MHz clock edge.
-* A decision starts every 40 clocks from 1 us. rail_3v0's service tap is read in the even slots
-* and rail_3v6's in the odd ones, so the tap under test is read every 80 clocks, each time right
-* after a reading on the other side of vref. rail_3v6's tap is also selected from the operating
-* point until the first decision, so the mux output starts on a tap.
-vsel4 sel_drive4 0 pulse(0 {vdd} 1050n 200p 200p 3999.8n 8000n)
-vsel5 sel_drive5 0 pulse({vdd} 0 1050n 200p 200p 3999.8n 8000n)
+* A decision starts every 40 clocks from 1 us, and the tap for the next one is selected at clock 4,
+* as the answer is read. rail_3v0's service tap is read in the even slots and rail_3v6's in the odd
+* ones, so the tap under test is read every 80 clocks, each time right after a reading on the other
+* side of vref. rail_3v0's tap is selected from the operating point, so the mux output starts on a
+* tap.
+vsel4 sel_drive4 0 pulse({vdd} 0 1450n 200p 200p 3999.8n 8000n)
+vsel5 sel_drive5 0 pulse(0 {vdd} 1450n 200p 200p 3999.8n 8000n)
 vsense sense_drive 0 pulse(0 {vdd} 1050n 200p 200p 299.8n 4000n)
 vclk clk_drive 0 pulse(0 {vdd} 1250n 200p 200p 99.8n 4000n)
 rsel4 sel_drive4 sel4 1k
