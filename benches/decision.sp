@@ -23,16 +23,38 @@ vr5 rail_3v6 0 3.6
 vref_src vref_drive 0 0.6
 rref vref_drive vref 10k
 
-* Sequencer outputs through 1 kOhm with 200 ps edges, changing 50 ns after each 10 MHz clock edge.
+* Sequencer outputs through the channel's own bridge and 1 kOhm, changing 50 ns after each 10 MHz
+* clock edge. They are timed in the event domain as in the whole channel, because pulse sources place
+* breakpoints on both ends of every edge and hide the clock input's trapezoidal ringing.
 * A decision starts every 40 clocks from 1 us, and the tap for the next one is selected at clock 4,
 * as the answer is read. rail_3v0's service tap is read in the even slots and rail_3v6's in the odd
 * ones, so the tap under test is read every 80 clocks, each time right after a reading on the other
 * side of vref. rail_3v0's tap is selected from the operating point, so the mux output starts on a
-* tap.
-vsel4 sel_drive4 0 pulse({vdd} 0 1450n 200p 200p 3999.8n 8000n)
-vsel5 sel_drive5 0 pulse(0 {vdd} 1450n 200p 200p 3999.8n 8000n)
-vsense sense_drive 0 pulse(0 {vdd} 1050n 200p 200p 299.8n 4000n)
-vclk clk_drive 0 pulse(0 {vdd} 1250n 200p 200p 99.8n 4000n)
+* tap. vhold at vdd keeps sense_enable high throughout, and vcontrol at -1 stops every output.
+vcontrol control 0 0.5
+vhold hold 0 0
+asense_timing control sense_timing sense_clock
+aclk_timing control clk_timing clock_pulse
+aodd_timing control odd_timing odd_select
+ahold [hold] [hold_timing] logic_in
+
+* Every output passes one gate of the same delay, so that all of them change at the same instant.
+asense_out [sense_timing hold_timing] sense_out either
+aclk_out clk_timing clk_out copy
+aodd_out odd_timing odd_out copy
+aeven_out odd_timing even_out invert
+abridge [even_out odd_out sense_out clk_out] [sel_drive4 sel_drive5 sense_drive clk_drive] sequencer_out
+.model sense_clock d_osc(cntl_array=[-1 0 1] freq_array=[1 250k 250k] duty_cycle=0.075 init_phase=238.5
++ rise_delay=1p fall_delay=1p)
+.model clock_pulse d_osc(cntl_array=[-1 0 1] freq_array=[1 250k 250k] duty_cycle=0.025 init_phase=238.5
++ rise_delay=1p fall_delay=1p)
+.model odd_select d_osc(cntl_array=[-1 0 1] freq_array=[1 125k 125k] duty_cycle=0.5 init_phase=114.75
++ rise_delay=1p fall_delay=1p)
+.model invert d_inverter(rise_delay=1p fall_delay=1p)
+.model copy d_buffer(rise_delay=1p fall_delay=1p)
+.model either d_or(rise_delay=1p fall_delay=1p)
+.model logic_in adc_bridge(in_low={vdd/2} in_high={vdd/2})
+.model sequencer_out dac_bridge(out_low=0 out_high={vdd} t_rise=200p t_fall=200p)
 rsel4 sel_drive4 sel4 1k
 rsel5 sel_drive5 sel5 1k
 rsense sense_drive sense_enable 1k
@@ -88,9 +110,30 @@ let invalid = 0
 let kick = 0
 let kick_whole = 0
 let kick_vref = 0
+let points = vector(2)*0
+let idle_points = vector(2)*0
+
+* run every case with sense_enable pulsed, then held high
+foreach mode 0 1
+let hold_level = $mode*vdd_level
+
+* count the time points of the same run with no sequencer edge
+reset
+alter vhold dc = $&hold_level
+alter vcontrol dc = -1
+tran 1n 25250n 0 50n
+let idle_now = length(time)
+set idle_now = "$&idle_now"
+destroy all
+let idle_points[$mode] = $idle_now
 
 foreach case 0 1 2 3
   let offset = offsets[$case]
+
+  * Restart the event-domain timing, which a second tran would otherwise continue from its end.
+  reset
+  alter vhold dc = $&hold_level
+  alter vcontrol dc = 0.5
 
   * Put rail_3v6's service tap offset from vref, and rail_3v0's 10 mV on the other side.
   let level_test = (0.6+offset)/$ratio_service3v6
@@ -102,8 +145,9 @@ foreach case 0 1 2 3
     let expect_test = 1
   end
   let expect_other = 1-expect_test
-  echo "case $case: rail_3v6 tap $&offset V from vref"
+  echo "mode $mode case $case: rail_3v6 tap $&offset V from vref"
   tran 1n 25250n 0 50n
+  let case_points = length(time)
 
   let case_wrong = 0
   let case_invalid = 0
@@ -135,19 +179,19 @@ foreach case 0 1 2 3
       let answer_held = 1
     end
     if valid_read < 0.5*vdd_level
-      echo "case $case slot $slot: valid low at the read"
+      echo "mode $mode case $case slot $slot: valid low at the read"
       let case_invalid = case_invalid+1
     else
       if valid_hold < 0.5*vdd_level
-        echo "case $case slot $slot: valid lost before the next decision"
+        echo "mode $mode case $case slot $slot: valid lost before the next decision"
         let case_invalid = case_invalid+1
       end
       if answer <> expect
-        echo "case $case slot $slot: below reads $&answer, expected $&expect"
+        echo "mode $mode case $case slot $slot: below reads $&answer, expected $&expect"
         let case_wrong = case_wrong+1
       else
         if answer_held <> answer
-          echo "case $case slot $slot: below changed before the next decision"
+          echo "mode $mode case $case slot $slot: below changed before the next decision"
           let case_wrong = case_wrong+1
         end
       end
@@ -194,7 +238,9 @@ foreach case 0 1 2 3
   set case_kick = "$&case_kick"
   set case_kick_whole = "$&case_kick_whole"
   set case_kick_vref = "$&case_kick_vref"
+  set case_points = "$&case_points"
   destroy all
+  let points[$mode] = points[$mode]+$case_points
   let wrong = wrong+$case_wrong
   let invalid = invalid+$case_invalid
   if $case_kick > kick
@@ -207,11 +253,19 @@ foreach case 0 1 2 3
     let kick_vref = $case_kick_vref
   end
 end
+end
 
 * report
+* Time points are counted over each tran, and also beyond those of the same run without edges.
+let decisions = 4*6
+let points_per_decision = points[0]/decisions
+let extra_points_per_decision = (points[0]-4*idle_points[0])/decisions
+let points_per_decision_held = points[1]/decisions
+let extra_points_per_decision_held = (points[1]-4*idle_points[1])/decisions
 let kick_mv = kick
 let kick_whole_mv = kick_whole
 let kick_vref_mv = kick_vref
+print points_per_decision extra_points_per_decision points_per_decision_held extra_points_per_decision_held
 print kick_mv kick_whole_mv kick_vref_mv
 print wrong invalid
 .endc
