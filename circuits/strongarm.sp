@@ -1,56 +1,53 @@
-* StrongARM latch with valid output
+* Clocked comparator latch with valid output
 .subckt strongarm inp inn clk below valid vdd vss
 
 * clock inverter
-* The weak, long pull-up delays the rise of clkb by about a nanosecond after clk falls, so both
-* output latches close before the reset switches clear outp and outn.
-xclk_p clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xclk_n clkb clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Minimum devices keep the clock pin near 3 fF, so the trapezoidal ringing that the bridge's edge
+* leaves on the pin carries too little charge to hold the time step down.
+xclk_p clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum
+xclk_n clkb clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum
 
 * tail switch
-* The tail is starved on purpose. It keeps the input pair near weak inversion while the drains
-* charge, so a few millivolts at the input become tens of millivolts before regeneration starts.
-* With a wide tail, decisions within 1 mV of vref at the preamplifier's input were settled by the
-* simulator's time step rather than by the input.
-xtail tail clkb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtail tail clkb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ 15 to 30 uA, outputs 1 V apart 20 to 80 ns after clk
 
-* input pair
-* Low-Vt, because the preamplifier's outputs sit near 0.7 V, where a standard PMOS has little drive at ss.
-xin_p drain_p inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 2 um^2, its offset divided by the preamplifier's gain
-xin_n drain_n inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* input pair, outp rises when inp is the lower input
+* The pair drives the outputs directly, with no cross-coupled PMOS, so the outputs rise on the
+* pair's own current and integrate the input difference for 10 to 40 ns before they regenerate.
+xin_p outp inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 2 um^2 in weak inversion, its offset divided by the preamplifier's gain
+xin_n outn inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* regenerative pair, outp rises when inp is the lower input
-xlat_pp outp outn drain_p vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlat_pn outn outp drain_n vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlat_np outp outn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* regenerative pair
+xlat_np outp outn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ about 4 ns regeneration time constant on 200 fF
 xlat_nn outn outp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * output capacitors
-* About 200 fF on each output slows regeneration to nanoseconds, which the whole-channel decks'
-* tolerances still follow. Without them the latch regenerated faster than the time step grew and
-* rang at its metastable point.
+* A trapezoidal step longer than twice the regeneration time constant flips the outputs' difference,
+* and at the whole-channel tolerances the simulator accepts such a step while the difference is
+* small. The outputs therefore carry 200 fF. Latches that resolved within a few nanoseconds on 50 fF
+* or less were flipped by single steps of 0.3 to 2.4 ns after the clock edge.
 xcap_p outp vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcap_n outn vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* reset switches
-* The input pair's drains are cleared as well. Left floating, the side that lost was pulled to
-* -0.9 V by the tail's fall and biased the next decision by about 1 mV.
-xrst_dp drain_p clkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xrst_dn drain_n clkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xrst_op outp clkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xrst_on outn clkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* reset resistors
+* The outputs return to ground through 1 MOhm with a time constant of about 200 ns after clk
+* falls, which costs no extra time points. They draw under 2 uA of the tail's current while clk is
+* high.
+xrst_p outp vss vss sky130_fd_pr__res_high_po_0p35 l=1060
+xrst_n outn vss vss sky130_fd_pr__res_high_po_0p35 l=1060
 
 * undecided detector
 * undecided is pulled low only once outp and outn differ by a threshold, so a reset or a hang at
 * the metastable point reads as no decision.
-xund_p1 undecided_mid outp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ low-Vt, still on with both outputs at the metastable 0.8 V at ss
+xund_p1 undecided_mid outp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ low-Vt, still on with both outputs at the metastable point at ss
 xund_p2 undecided outn undecided_mid vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xund_np undecided outp outn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xund_np undecided outp outn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum
 xund_nn undecided outn outp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * valid latch, transparent while clk is high
-xvalid_pass valid_store clk undecided vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xvalid_p valid valid_store vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* undecided rises 40 to 90 ns after clk falls, while the outputs decay, so the latch has closed by
+* then.
+xvalid_pass valid_store clk undecided vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum, second gate on the clock pin
+xvalid_p valid valid_store vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum
 xvalid_n valid valid_store vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ low threshold, so the passed high flips it early
 xvalid_keep_p valid_store valid vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ weak keeper, overridden through the pass switch
 xvalid_keep_n valid_store valid vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -58,7 +55,7 @@ xvalid_keep_n valid_store valid vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=6 ad=0.
 * below latch
 * Set and reset through gates only, so the stored answer never drives outp or outn. A hang leaves
 * the old answer here, which valid marks as no decision.
-xset above outp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xset above outp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum
 xreset below outn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xbelow_p below above vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ weaker than the set and reset switches
 xbelow_n below above vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
