@@ -23,14 +23,15 @@ vr5 rail_3v6 0 3.6
 vref_src vref_drive 0 0.6
 rref vref_drive vref 10k
 
-* Sequencer outputs through the channel's own bridge and 1 kOhm, changing 50 ns after each 10 MHz
-* clock edge. They are timed in the event domain as in the whole channel, because pulse sources place
-* breakpoints on both ends of every edge and hide the clock input's trapezoidal ringing.
-* A decision starts every 40 clocks from 1 us, and the tap for the next one is selected at clock 4,
-* as the answer is read. rail_3v0's service tap is read in the even slots and rail_3v6's in the odd
-* ones, so the tap under test is read every 80 clocks, each time right after a reading on the other
-* side of vref. rail_3v0's tap is selected from the operating point, so the mux output starts on a
-* tap. vhold at vdd keeps sense_enable high throughout, and vcontrol at -1 stops every output.
+* sequencer outputs
+* The outputs come from the event domain through the channel's own bridge and 1 kOhm, 50 ns after
+* each 10 MHz clock edge. Pulse sources would put breakpoints on both ends of every edge and hide
+* the trapezoidal ringing that the bridge leaves on the clock input.
+* A decision starts every 40 clocks from 1 us, and the next tap is selected at clock 4, as the
+* answer is read. rail_3v0's service tap is read in the even slots and rail_3v6's in the odd ones,
+* so the tap under test is read every 80 clocks, each time right after a reading on the other side
+* of vref. rail_3v0's tap is selected from the operating point.
+* vhold at vdd holds sense_enable high, and vcontrol at -1 stops every output.
 vcontrol control 0 0.5
 vhold hold 0 0
 asense_timing control sense_timing sense_clock
@@ -121,6 +122,7 @@ let hold_level = $mode*vdd_level
 reset
 alter vhold dc = $&hold_level
 alter vcontrol dc = -1
+echo "mode $mode: run without edges"
 tran 1n 25250n 0 50n
 let idle_now = length(time)
 set idle_now = "$&idle_now"
