@@ -101,6 +101,8 @@ module rail_reader (
     // Decision timing within a slot
     // The next slot's tap is selected right after this slot's decision, so that the charge the mux
     // output carries over from the last tap has 3.6 us to leave the hold capacitor before it is read.
+    // During a pulse the preamplifier stays enabled between decisions, which halves the time points
+    // a decision costs the whole-channel decks, at about 5 uW that the idle budget does not carry.
     logic [3:0] tap;
     logic       reading;
     logic       read_clk;
@@ -123,7 +125,7 @@ module rail_reader (
                 latch_clk <= 1'b1;
             if (slot_clock == LATCH_OFF) begin
                 latch_clk    <= 1'b0;
-                sense_enable <= 1'b0;
+                sense_enable <= busy;
             end
             if (slot_clock == SAMPLE) begin
                 tap     <= next_tap;

@@ -149,7 +149,7 @@ module sequencer_tb;
     int enable_lead_bad = 0;
     realtime enable_rise;
     always @(posedge sense_enable) enable_rise = $realtime;
-    always @(posedge latch_clk) if (!sense_enable || $realtime - enable_rise != 2 * PERIOD) enable_lead_bad++;
+    always @(posedge latch_clk) if (!sense_enable || $realtime - enable_rise < 2 * PERIOD) enable_lead_bad++;
 
     // Electrode monitor: positions in order, open time before each close
     int      positions [$];
@@ -287,6 +287,7 @@ module sequencer_tb;
         check_pulse("step_ticks 5", first, 1'b0, 16);
         wait_cycles(12 * 16);
         check("never two switches closed", !multiple);
+        check("preamplifier on at least two periods ahead of every decision, pulses included", enable_lead_bad == 0);
 
         // Read the rails that a step moves most often
         $display("reads during a long step on rail_2v4");
