@@ -1,5 +1,6 @@
 KIERS reference selector settling into the comparator divider
 .include ../circuits/ref_mux.sp
+.include ../circuits/comparator.sp
 
 .param vdd=1.8 vcoil=4.5
 
@@ -28,37 +29,36 @@ vselb_off selb_off 0 3.6
 xmux rail_0v6 rail_1v2 rail_1v8 rail_2v4 rail_3v0 rail_3v6 sel0 sel_off sel_off sel_off sel_off sel5
 + selb0 selb_off selb_off selb_off selb_off selb5 ref 0 ref_mux
 
-* comparator reference divider, 0.3 of ref plus 0.3 of rail_3v6
-xdiv_in ref divider 0 sky130_fd_pr__res_high_po_0p69 l=2122
-xdiv_top rail_3v6 divider 0 sky130_fd_pr__res_high_po_0p69 l=2122
-xdiv_bottom divider 0 0 sky130_fd_pr__res_high_po_0p69 l=1591
-cref ref 0 300f  $ input and wire-load estimate
+* the comparator as the next stage, coil held at 0 V as in the negative half-cycle
+vcoil_hold coil 0 0
+xcmp coil ref out outb rail_3v6 0 comparator
+cwire ref 0 50f
 
 .control
 set num_threads=1
-save ref divider
+save ref xcmp.ref_div
 tran 1n 5u
 
-* settle to 0.1% after each step
-meas tran up_final find v(ref) at=2.95u
-meas tran down_final find v(ref) at=4.95u
+* settle to 0.1% after each step, at the comparator's divider node
+meas tran up_final find v(xcmp.ref_div) at=2.95u
+meas tran down_final find v(xcmp.ref_div) at=4.95u
 let up_low = up_final*0.999
 let up_high = up_final*1.001
 let down_low = down_final*0.999
 let down_high = down_final*1.001
 let up_ns = -1
 let down_ns = -1
-meas tran up_in_low when v(ref)=$&up_low rise=last
-meas tran down_in_high when v(ref)=$&down_high fall=last
+meas tran up_in_low when v(xcmp.ref_div)=$&up_low rise=last
+meas tran down_in_high when v(xcmp.ref_div)=$&down_high fall=last
 let up_ns = (up_in_low-1u)*1e9
 let down_ns = (down_in_high-3u)*1e9
 let settle_ns = up_ns
 if down_ns > up_ns
   let settle_ns = down_ns
 end
-let ref_3v6_v = up_final
-let ref_0v6_v = down_final
-print ref_3v6_v ref_0v6_v up_ns down_ns
+let divider_3v6_v = up_final
+let divider_0v6_v = down_final
+print divider_3v6_v divider_0v6_v up_ns down_ns
 print settle_ns
 .endc
 .end

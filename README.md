@@ -10,79 +10,34 @@ whose rectifier uses Bazes' self-biased amplifier with a predictive front end.
 ```
  coil ──┬────────────┬─────────────── rail_switch x6 ── rail_0v6 .. rail_3v6 (1 uF each, off chip)
         │            │                     ▲ gate_n, gate_p          │
- coil_rtn ── clamp   ├─ comparator ─ out/outb ─ switch_driver x6 ◄── arm, dir, ref_sel, short (level_up)
-                     │      ▲ ref             └─ window ──► clamp return switch
-                     │   ref_mux ◄── rails
- rails ── ladder ── hold caps ── tap_mux ── strongarm ◄── vref 0.6 V
-                                              │ below
+ coil_rtn ── clamp   ├─ comparator ─ out/outb ─ switch_driver x6 ◄── arm, dir, ref_sel (level_up)
+   (pair, return     │      ▲ ref                     ▲ vmax ◄── gate_supply
+    and short)       │   ref_mux ◄── rails
+ rails ── ladder ── hold caps ── tap_mux ── preamp ── strongarm ◄── latch_clk
+                                              ▲ vref, sense_enable   │ below, valid
  phase (coil_rtn), fire (out) ── level_down ──► sequencer (d_cosim, 10 MHz) ◄── clk, rst_n, start, polarity, step_ticks
                                                    │ el_sel[6:0]
  rails, vss ── electrode_switch x7 ◄── level_up ◄──┘
                  └── electrode ── 2.3 kOhm ── 0.49 uF ── rail_1v8 (return)
 ```
 
+## How the rails are held
+
+The sequencer reads one ladder tap every 4 us, two a coil cycle, on a fixed grid: during a pulse step
+the rail that gives the electrode current is read on its service tap and the one that takes it on its
+bleed tap, and rail_3v6 and the other taps in turn fill the rest. A preamplifier with a gain of about 12
+keeps the latch's kick off the taps' hold capacitors, and the latch reports a valid bit with each
+answer. Each tap keeps its last two valid answers, and a rail is serviced only on two agreeing answers,
+the newer taken after the rail's last window. At the rise of phase the sequencer picks the next rail in
+turn that is out of its band, selects it as the comparator's reference and arms a fill for the rising
+crossing or a bleed for the falling one. Surplus link power at high coil peaks is removed by shorting the
+tank at its zero crossing in a number of cycles in sixteen, a level stepped by rail_3v6's readings, and
+rail_3v6 is bled back into its band when the diodes lift it. At start-up every rail but rail_3v6 is
+filled a fixed time after the fall of phase until rail_3v6 first reads above its service tap.
+
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet) and was printed by `signoff run
-signoff/kiers.toml` in a run of `.ci/run` on a fresh clone (spec/table.md in its output), at the worst
-of the corners that each row names; none comes from the real-number model, which is not built yet. The
-rows and their limits are the specification's (`signoff/kiers.limits.toml`). Rows marked open are
-listed in `signoff/pending` with their reasons.
-
-| Row | Limit | Figure | Where | Status |
-|---|---|---|---|---|
-| pulse_energy_tt (whole channel) | at most 55 % | 88.0 % (design before the gate supply and the second decision, signoff sim) | tt | open |
-| pulse_charge_tt (whole channel) | at least 0.6 uC | 0.31 uC (same run) | tt | open |
-| turn_on | at most 40 ns | 31.7 ns (13.8 ns at tt) | ss, 5.0 V | met |
-| turn_on_mismatch (10 samples) | at most 40 ns | 21.3 ns | tt, 4.0 V | met |
-| turn_on_stretch | at most 15 ns | 31.7 ns | ss, 5.0 V | missed (stretch, gates nothing) |
-| window_charge | at least 1 nC | 1.18 nC (8.0 nC at ss) | tt, 4.0 V | met |
-| threshold | at most 3 % | 1.51 % (0.58 % at tt) | ss | met |
-| threshold_mismatch (30 samples a corner) | at most 3 % | 2.33 % | ss | met |
-| electrode_ron | at most 150 Ohm | 72.8 Ohm (70.7 Ohm at tt) | ss | met |
-| dead_time | at least 50 ns | 199.8 ns | ss | met |
-| comparator_loop | at least 45 deg | 60.1 deg | ff | met |
-| comparator_startup | at most 20 us | 0 us | every corner | met |
-| quiescent | at most 140 uW | 453 uW (14.1 uW of it the sequencer) | tt, 4.0 V | open |
-| regulate | at most 150 mV | 1,386 mV (205 mV at ss) | tt | open |
-| startup | at least 25 % | -5.0 % (4.5 % at ss) | tt | open |
-| logic_reset | 0 unknowns | 0 | Icarus | met |
-| sequencer_cases (project row) | 0 failures | 0 | Icarus | met |
-| pulse_energy, phase_charge, model_agreement, logic_bench, flow rows | | not built | | open |
-
-The open whole-channel rows come from the faults listed in `doc/failures.md`: in the whole channel the
-StrongARM leaves some decisions unresolved and keeps the previous answer, so rails in band are filled
-or bled and the loop does not hold the rails. A negative start-up figure means that a rail was pulled
-below ground.
-
-### CPU time
-
-Wall time of one run in a run of `.ci/run` on this 8-core machine, with the other runs beside it,
-measured from each run's deck and log. The whole-channel decks were first timed on 20 us to 200 us
-slices.
-
-| Bench | Simulated | Time | Note |
-|---|---|---|---|
-| pulse | 10.2 ms | 53 min, with device bypass | plan: 25 min |
-| regulate | 3 ms | 32 to 36 min | |
-| startup | 2 ms | 21 to 23 min | |
-| quiescent | 1 ms | 7.7 min | |
-| window_charge | 200 us | 1.6 min | |
-| turn_on | 57 us | 2.9 min | |
-| threshold | 12 decisions a rail and a sequence check | 1.2 min | |
-
-The pulse deck misses the plan's 25 minutes. The first whole-channel deck took 82 s for 20 us: about
-750 transistors at about 6 ms an iteration and 1,300 time points a coil cycle. Slimmer switch drivers,
-clamp, level shifters and electrode drivers (about 420 transistors), KLU, 1% relative tolerance and a
-50 ns step limit brought it to about 0.3 s for each simulated microsecond. The step limit is set by the
-co-simulator, which cannot step back in time. Device bypass halves the time again but let a switch
-driver's latch set without its condition, so it is off in every whole-channel deck except the pulse,
-which would otherwise take about 100 minutes.
-
-signoff starts the pulse deck about 21 minutes into the run, after the earlier rows, so a whole run of
-`.ci/run` takes about 75 minutes against the plan's 45. The run made for this revision took 57.6
-minutes with its pulse deck stopped after 34 minutes (it then ran without bypass); the pulse deck with
-bypass was run on its own on the same revision.
+RESULTS_HERE
 
 ## Using it
 
@@ -97,16 +52,19 @@ judges every row of `signoff/kiers.limits.toml`. Its last line is the verdict, a
 | `make pulse` | Builds the sequencer and runs the main job: one whole biphasic pulse at the typical corner on transistors, printing `energy_ratio_pct` and `phase_charge_uc` |
 | `make test` | Builds everything from source, runs the project's own tests, prints `signoff/pending`, and runs `signoff run` on every configuration in `signoff/` |
 
-`.ci/run` installs what the run needs and calls `make test`.
+`.ci/run` installs what the run needs and calls `make test`. Runs that CI cannot carry are make
+targets whose results are kept in `doc/evidence.md`: `make well-charge` (the well diodes' charge under
+the surplus short) and `make startup-offsets` and `make startup-long` (start-up with the comparator
+unbalanced each way, and until rail_3v6 is filled through its own switch).
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `circuits/` | One block a file, hand-written SPICE; `kiers_rails.sp`, `kiers_stim.sp` and `kiers.sp` are the levels above |
-| `rtl/` | The sequencer in SystemVerilog and its d_cosim wrapper |
+| `rtl/` | The sequencer in SystemVerilog: tap reading (`rail_reader.sv`), rail service and surplus short (`rail_service.sv`), electrode stepping (`electrode_stepper.sv`), and `sequencer.sv`, the top that d_cosim runs |
 | `benches/` | Plain ngspice decks, one a bench; `channel.inc` is the coil, rails, electrode and commands shared by the whole-channel decks |
 | `signoff/` | The configuration, the locked limits and the pending list |
 | `scripts/` | Power estimate of the sequencer, the quiescent sum, the wrapper that runs a sequencer testbench for signoff, and the test runner |
 | `tests/` | Unit tests of the scripts and the sequencer's Icarus testbenches |
-| `doc/` | Design review table and design failures |
+| `doc/` | Design review table, design failures and the evidence runs |
