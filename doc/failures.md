@@ -205,3 +205,60 @@ A window_charge deck that stepped the coil's phase with alterparam and reset, or
 second tran, lost d_cosim's ports ("mismatched XSPICE/co-simulator input counts: 24/0"). The deck now
 runs one analysis with the coil 0.03% slow against the clock, so the crossing walks through every
 phase of the clock and each of about twenty windows is measured.
+
+## Preamplifier with an NMOS pair kicked the taps
+An NMOS input pair moved its source node by 0.35 V at enable and pulled 13 to 26 fC from the taps,
+about 3 mV on an 8 pF hold capacitor. The pair is now low-Vt PMOS, about 1 fC.
+
+## Resistor-loaded preamplifier short of its gain
+With about 0.5 V of output headroom a resistor-loaded PMOS pair reached a gain of only 7.5 to 10.5.
+Diode loads with a cross-coupled pair at 0.85 of the diodes' width give about 12.
+
+## Preamplifier remembered the last answer
+The cross-coupled loads held the last answer on the outputs for microseconds after the tail stopped,
+which biased the next decision by nearly 1 mV. A low-Vt PMOS now shorts the outputs while disabled.
+
+## Latch hang read as valid at ss
+Standard-Vt pull-ups in the undecided detector switched off with both outputs at 0.8 V, so a hang
+read as a decision. The pull-ups are low-Vt.
+
+## Fast latches decided wrong at the whole-channel tolerances
+A latch that regenerated in a fraction of a nanosecond gave wrong answers for taps 1 mV from vref,
+because at reltol 1e-3 a trapezoidal step longer than twice the regeneration time constant flips the
+outputs' difference, and such steps follow the bridge's edges. The same runs at reltol 1e-4 and 1 ns
+steps decided right. The latch now drives 200 fF outputs straight from its input pair and regenerates
+in about 4 ns, and its outputs return to ground through 1 MOhm.
+
+## Decisions cost 90 time points each
+In the pulse deck the preamplifier's enable, the latch's slow regeneration and its fast reset took
+about 90 time points a decision, two decisions a coil cycle. With the new latch and the preamplifier
+held on through a pulse a decision costs about 45.
+
+## Driver latch set early on slow comparator edges
+In the slimmed switch driver the one-shot resistor was the only hold-high, so the set stack won at a
+lower out level and rail_1v2 turned on up to 2.5 ns early. The weak keeper PMOS is back.
+
+## Timed-out driver latch not cleared through arm_b
+The NMOS path from arm_b lifted latch_b only to 1.4 V while the resistor pulled it toward the empty
+timing capacitor, and a spurious window followed. An explicit arm clear PMOS was added.
+
+## Return switch hold drained the turn_on tank at start
+With every gate at 0 V the clamp sees a window, and the slowed return switch shorted coil_rtn at the
+coil peak for about 100 ns, so rail_3v6 never crossed at tt and 4.0 V. The return switch's pull-ups
+are fed through a PMOS gated by coil_rtn.
+
+## Gate supply comparator 30 to 50 ns late
+The long-channel stacks at about 1 uA needed 50 to 100 mV of overdrive, so vmax lagged the coil by 80
+to 110 mV. A 0.29 pF lead from the coil to the sense node brings the lag to 22 to 35 mV.
+
+## Hand-over gate leaked at the well-diode clamp
+With vmax at 4.47 V the rail-level hand-over device saw 0.87 V of source-gate voltage, up to 1.6 uA
+per driver at ff. It is now 1 um wide and long, 53 nA at its peak.
+
+## Faster coil divider fired rail_1v2 early
+A 100 kOhm coil divider with its lead alone followed the coil's steep rise as the clamp lets go and
+fired rail_1v2 up to 47 ns early at ss and 5.0 V. The lead now has 150 kOhm in series.
+
+## Low-impedance reference divider made every rail early
+Lowering the reference divider as well removed the amplifier's kick into it, made every rail 10 to 20
+ns earlier (51 ns early at ss and 5.0 V) and cost about 7 uA. The reference divider stays at 238 kOhm.
