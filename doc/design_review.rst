@@ -37,11 +37,11 @@ Figures are from the schematic.
      - An empty rail and the clamped coil both sit at 0 V, so the comparator's offset decides whether a
        fill is ever armed.
      - Serious
-     - Until rail_3v6 first reads above its service tap, every other rail is filled a fixed time after
-       the synchronised fall of phase whatever the comparator says. A fill that never fires is timed in
-       the next cycle.
-     - Row startup; the sequencer's directed test (start-up, timed fill, unfired arm); the start-up runs
-       with the comparator unbalanced each way (``make startup-offsets``, ``doc/evidence.md``)
+     - No rail is picked before rail_3v6's first valid reading. Until rail_3v6 first reads above its
+       service tap, every other rail is filled a fixed time after the synchronised fall of phase
+       whatever the comparator says. A fill that never fires is timed in the next cycle.
+     - Row startup; the sequencer's directed test (start-up, timed fill, unfired arm). The start-up runs
+       with the comparator unbalanced each way are not built yet (pending item startup_offsets)
    * - DR4
      - Counting the on-time after the synchroniser makes the shortest window 325 to 425 ns, which
        overfills the dead band and cycles idle rails between fill and bleed.
@@ -61,7 +61,7 @@ Figures are from the schematic.
        cannot remove.
      - Serious
      - A partial surplus short (DR26) with rail_3v6 bled back into its band; guard rings on the wells.
-     - Row regulate at every corner; the well-charge run (``make well-charge``, ``doc/evidence.md``)
+     - Row regulate at every corner; the well-charge run is not built yet (pending item well_charge)
    * - DR7
      - The idle budget left out the sequencer, which d_cosim does not draw from any supply.
      - Serious
@@ -195,7 +195,7 @@ Figures are from the schematic.
      - Serious
      - The shortest short, from the zero crossing to one period after the synchronised fall of phase, in a
        number of cycles in sixteen that steps with rail_3v6's readings.
-     - Row regulate at ff; the well-charge run (``make well-charge``)
+     - Row regulate at ff; the well-charge run is not built yet (pending item well_charge)
    * - DR27
      - The whole-channel decks cost too much at a tolerance that decides correctly.
      - Serious
@@ -206,7 +206,8 @@ Figures are from the schematic.
      - Serious
      - Start-up fills of every rail but rail_3v6 a fixed time after the fall of phase; the comparator's
        dividers fire rail_3v6 at its own crossing with rail_3v6 at 3.1 V at ss.
-     - Row startup at every corner; ``make startup-long``
+     - Row startup at every corner; the long start-up run at ss is not built yet (pending item
+       startup_long)
    * - DR29
      - A divider made flat with capacitors gains nothing.
      - Serious
@@ -226,5 +227,5 @@ Figures are from the schematic.
    * - DR32
      - DR6's 14 nC a cycle at 5.0 V exceeds what the link can deliver.
      - Minor
-     - None needed; the well-charge run measures the diodes' charge.
-     - ``make well-charge``
+     - None needed; the well-charge run is to measure the diodes' charge.
+     - The well-charge run, not built yet (pending item well_charge)

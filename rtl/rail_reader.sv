@@ -21,7 +21,8 @@ module rail_reader (
     output logic [5:0]  reached_high,
     output logic        surplus_up,
     output logic        surplus_down,
-    output logic        rail_3v6_up
+    output logic        rail_3v6_up,
+    output logic        rail_3v6_read
 );
 
     localparam int SLOT_CLOCKS = 40;
@@ -113,8 +114,9 @@ module rail_reader (
 
     always_ff @(posedge read_clk or negedge rst_n) begin
         if (!rst_n) begin
+            // tap 0 is selected in reset, so that the first slot's decision is made on the tap it is stored for
             tap          <= '0;
-            tap_sel      <= '0;
+            tap_sel      <= 12'(1);
             sense_enable <= 1'b0;
             latch_clk    <= 1'b0;
             other_tap    <= '0;
@@ -179,7 +181,8 @@ module rail_reader (
     assign high         = agree_above[11:6];
     assign reached_low  = fresh[5:0] & ~newest_below[5:0];
     assign reached_high = fresh[11:6] & newest_below[11:6];
-    assign rail_3v6_up  = newest_valid[5] & ~newest_below[5];
+    assign rail_3v6_up   = newest_valid[5] & ~newest_below[5];
+    assign rail_3v6_read = newest_valid[5];
 
     // Step the surplus short on each new agreeing pair of rail_3v6's taps
     logic pair_below, pair_above;

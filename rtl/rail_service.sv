@@ -14,6 +14,7 @@ module rail_service (
     input  logic       surplus_up,
     input  logic       surplus_down,
     input  logic       rail_3v6_up,
+    input  logic       rail_3v6_read,
     output logic [5:0] ref_sel,
     output logic       arm,
     output logic       dir,
@@ -121,7 +122,10 @@ module rail_service (
     logic [4:0] blank_count;
     logic       start_pick, fired, window_end;
 
-    assign start_pick = phase_rise && state != WINDOW;
+    // No rail is picked until rail_3v6 has had its first valid reading, so that a rail is forced
+    // only when rail_3v6 is known to be low: a forced fill closes on a coil already 1 to 2 V up and
+    // dumps up to 55 nC of the tuning capacitor into a rail that may be near its target.
+    assign start_pick = phase_rise && state != WINDOW && rail_3v6_read;
     assign fired      = state == ARMED && (fire_meta ^ dir);
     assign window_end = (state == WINDOW && count == '0) || (fired && window_extra == '0);
 

@@ -40,7 +40,7 @@ module sequencer (
     logic [2:0] position;
     logic       busy, outgoing, pulse_polarity;
     logic [5:0] low, high, reached_low, reached_high, stale;
-    logic       surplus_up, surplus_down, rail_3v6_up;
+    logic       surplus_up, surplus_down, rail_3v6_up, rail_3v6_read;
 
     electrode_stepper stepper (
         .clk, .rst_n, .start, .polarity, .step_ticks,
@@ -50,12 +50,12 @@ module sequencer (
     rail_reader reader (
         .clk, .rst_n, .below, .valid, .position, .busy, .outgoing, .pulse_polarity, .stale,
         .tap_sel, .sense_enable, .latch_clk, .low, .high, .reached_low, .reached_high,
-        .surplus_up, .surplus_down, .rail_3v6_up
+        .surplus_up, .surplus_down, .rail_3v6_up, .rail_3v6_read
     );
 
     rail_service service (
         .clk, .rst_n, .fire, .phase, .low, .high, .reached_low, .reached_high, .surplus_up, .surplus_down,
-        .rail_3v6_up, .ref_sel, .arm, .dir, .short, .stale
+        .rail_3v6_up, .rail_3v6_read, .ref_sel, .arm, .dir, .short, .stale
     );
 
 endmodule

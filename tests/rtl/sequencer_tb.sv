@@ -119,6 +119,17 @@ module sequencer_tb;
     realtime    arm_rise, arm_fall, fire_rise, fire_fall, phase_fall_at, short_rise, short_fall;
     realtime    windows [$];
 
+    // First valid reading of rail_3v6's service tap after a reset, and the first arm after it
+    realtime first_3v6_read = -1.0;
+    realtime first_arm = -1.0;
+
+    always @(negedge rst_n) begin
+        first_3v6_read = -1.0;
+        first_arm = -1.0;
+    end
+    always @(negedge latch_clk) if (rst_n && tap_sel[5] && valid && first_3v6_read < 0.0) first_3v6_read = $realtime;
+    always @(posedge arm) if (rst_n && first_arm < 0.0) first_arm = $realtime;
+
     always @(posedge clk) if (arm) begin
         service_dir = dir;
         service_ref = ref_sel;
@@ -443,11 +454,16 @@ module sequencer_tb;
         settle_rails();
         rail[5] = 3.0;
         rail[2] = 0.0;
+        // rail_0v6's tap is the first read after reset, twice, so it is the first rail that could be armed
+        rail[0] = 0.0;
         offset = -5.0;
         wait_cycles(5);
         rst_n = 1'b1;
         wait (arm && ref_sel[2]);
         #1;
+        check("nothing armed before rail_3v6's first valid reading", first_3v6_read > 0.0
+              && first_arm > first_3v6_read, $sformatf("(read at %0.0f ns, first arm at %0.0f ns)",
+              first_3v6_read, first_arm));
         $sformat(detail, "(%0.0f ns after the fall of phase)", arm_rise - phase_fall_at);
         check("empty rail closed a fixed time after the fall of phase", !phase && arm_rise - phase_fall_at >= 300
               && arm_rise - phase_fall_at <= 800, detail);

@@ -52,10 +52,9 @@ judges every row of `signoff/kiers.limits.toml`. Its last line is the verdict, a
 | `make pulse` | Builds the sequencer and runs the main job: one whole biphasic pulse at the typical corner on transistors, printing `energy_ratio_pct` and `phase_charge_uc` |
 | `make test` | Builds everything from source, runs the project's own tests, prints `signoff/pending`, and runs `signoff run` on every configuration in `signoff/` |
 
-`.ci/run` installs what the run needs and calls `make test`. Runs that CI cannot carry are make
-targets whose results are kept in `doc/evidence.md`: `make well-charge` (the well diodes' charge under
-the surplus short) and `make startup-offsets` and `make startup-long` (start-up with the comparator
-unbalanced each way, and until rail_3v6 is filled through its own switch).
+`.ci/run` installs what the run needs and calls `make test`. The runs that CI cannot carry (the well
+diodes' charge under the surplus short, start-up with the comparator unbalanced each way, and start-up
+until rail_3v6 is filled through its own switch) are not built yet and stand in `signoff/pending`.
 
 ## Layout of the repository
 
@@ -67,4 +66,4 @@ unbalanced each way, and until rail_3v6 is filled through its own switch).
 | `signoff/` | The configuration, the locked limits and the pending list |
 | `scripts/` | Power estimate of the sequencer, the quiescent sum, the wrapper that runs a sequencer testbench for signoff, and the test runner |
 | `tests/` | Unit tests of the scripts and the sequencer's Icarus testbenches |
-| `doc/` | Design review table, design failures and the evidence runs |
+| `doc/` | Design review table and design failures |

@@ -262,3 +262,15 @@ fired rail_1v2 up to 47 ns early at ss and 5.0 V. The lead now has 150 kOhm in s
 ## Low-impedance reference divider made every rail early
 Lowering the reference divider as well removed the amplifier's kick into it, made every rail 10 to 20
 ns earlier (51 ns early at ss and 5.0 V) and cost about 7 uA. The reference divider stays at 238 kOhm.
+
+## Forced fill right after reset overfilled rail_0v6
+In the first CI run window_longest read 80.7% to 91.7% (tt worst): the largest window was rail_0v6's
+first fill, 55 nC in 200 ns at 10.5 us, a forced start-up fill taken before rail_3v6 had ever been read,
+which closed on a coil already about 1.7 V up and emptied the tuning capacitor into the rail. No rail is
+now picked before rail_3v6's first valid reading, so a fill is forced only when rail_3v6 is known to be
+low. window_limit then read 59.6% at tt, 59.8% at ss and 62.1% at ff (signoff sim, schematic).
+
+## First reading after reset taken with no tap selected
+The reader's tap register held tap 0 in reset while its select lines held no tap, so the first slot's
+decision, made on a floating mux output, was stored as rail_0v6's reading. Tap 0 is now selected in
+reset.
