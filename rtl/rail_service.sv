@@ -41,6 +41,15 @@ module rail_service (
         endcase
     endfunction
 
+    // Clock periods of a forced start-up window
+    // A forced window takes the tank's current, about 0.1 A, for as long as it lasts, on top of the
+    // tuning capacitor's charge at closure, so the windows grow with the rail's target and the rails rise
+    // at about the same share of their targets. These windows are given only while rail_3v6 reads below
+    // its service tap, when every other rail is far below its own.
+    function automatic logic [4:0] forced_clocks(input logic [2:0] k);
+        return 5'd2 + 5'(k);
+    endfunction
+
     typedef enum logic [1:0] {NONE, FILL, BLEED} service_t;
     typedef enum logic [2:0] {IDLE, SETTLE, BLEED_WAIT, TIMED_WAIT, TIMED_DELAY, ARMED, WINDOW} state_t;
 
@@ -147,8 +156,11 @@ module rail_service (
         count_next     = count;
 
         if (start_pick) begin
-            // Drop an arm that never fired, then choose this cycle's rail
+            // Drop an arm that never fired, then choose this cycle's rail. A rail whose service did not
+            // end in a window has still had its turn, so that a rail whose arms never fire cannot hold
+            // every pick.
             arm_next = 1'b0;
+            if (state != IDLE) last_rail_next = rail;
             if (pick_found) begin
                 kind_next  = pick_kind;
                 rail_next  = pick_rail;
@@ -200,7 +212,7 @@ module rail_service (
                         if (forced) begin
                             // Close the switch at once by making out XOR dir true
                             dir_next   = !fire_meta;
-                            count_next = 5'(BASE_CLOCKS - 1) + 5'(window_extra);
+                            count_next = forced_clocks(rail) - 5'd1;
                             state_next = WINDOW;
                         end else if (fire_meta) begin
                             count_next = 5'(BASE_CLOCKS - 1) + 5'(window_extra);

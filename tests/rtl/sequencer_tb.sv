@@ -447,6 +447,24 @@ module sequencer_tb;
         check("short stepped down to none below the service tap", late_shorts == 0,
               $sformatf("(last short ended %0.0f us ago)", gap / 1000));
 
+        // A rail whose arms never fire does not hold every pick
+        $display("rail_3v6 below its service tap and never fired");
+        fill_rate = 0.4e-3;
+        settle_rails();
+        wait_coil_cycles(30);
+        first = fills[1];
+        rail[5] = 3.5;
+        // the coil then never rises above rail_3v6, while it still crosses rail_1v2
+        offset = -1.2;
+        // rail_1v2 needs two fills to reach its target
+        rail[1] = 1.0;
+        wait_coil_cycles(40);
+        check("rail_1v2 filled twice while rail_3v6 never fires", fills[1] >= first + 2,
+              $sformatf("(%0d fills, %0.3f V)", fills[1] - first, rail[1]));
+        offset = -1e-3;
+        settle_rails();
+        wait_coil_cycles(30);
+
         // Start-up from rail_3v6 at 3.0 V with a comparator that never sees the low rails
         $display("start-up with the low rails empty");
         rst_n = 1'b0;
@@ -471,7 +489,7 @@ module sequencer_tb;
         check("switch closed although the comparator reads the coil below the rail", closed[2]);
         @(negedge arm);
         #1;
-        check("forced window counted from arm", arm_fall - arm_rise == 2 * PERIOD,
+        check("forced window counted from arm", arm_fall - arm_rise == 4 * PERIOD,
               $sformatf("(%0.0f ns)", arm_fall - arm_rise));
         check("empty rail filled", rail[2] > 0.0, $sformatf("(%0.3f V)", rail[2]));
         offset = -1e-3;

@@ -274,3 +274,15 @@ low. window_limit then read 59.6% at tt, 59.8% at ss and 62.1% at ff (signoff si
 The reader's tap register held tap 0 in reset while its select lines held no tap, so the first slot's
 decision, made on a floating mux output, was stored as rail_0v6's reading. Tap 0 is now selected in
 reset.
+
+## Start-up left rail_3v0 under a quarter of its target
+The first CI run read startup 17.1% to 23% (ss worst). In an 800 us slice at tt (new sequencer, schematic)
+rail_3v6 stayed at 3.04 to 3.07 V, so the start-up fills never ended: the forced fills, closed on a coil
+about 1.2 V up, each dumped up to 60 nC of the tuning capacitor, the coil's peak sagged from 3.9 V to 2 to
+3 V, and rail_3v6 neither crossed nor took diode current. Each low rail was filled only about once in 14
+coil cycles, because its tap is read once in 8 and because an arm of rail_3v6 that never fired left the
+turn on rail_3v6, so rail_3v6 took every pick until a lower rail read low again. Closing the forced fills
+one period after the short instead of three was tried and was worse: at a coil within about 0.5 V of the
+rail the comparator's answer, which sets the switch's direction, flipped before the switch was set, and
+most forced arms gave no window. A rail whose arm did not fire now still has had its turn, and the forced
+windows grow with the rail's target (2 to 6 clock periods).
