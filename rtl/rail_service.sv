@@ -331,22 +331,28 @@ module rail_service (
     // Hold the serviced rail's decisions stale while its taps catch up with the window
     logic blank_clk;
     logic [2:0] blank_rail;
+    logic       blank_forced;
 
     clock_gate blank_gate (.clk, .enable(!rst_n | window_end | (blank_count != '0)), .gated_clk(blank_clk));
 
     always_ff @(posedge blank_clk or negedge rst_n) begin
         if (!rst_n) begin
-            blank_count <= '0;
-            blank_rail  <= '0;
+            blank_count  <= '0;
+            blank_rail   <= '0;
+            blank_forced <= 1'b0;
         end else if (window_end) begin
-            blank_count <= BLANK_CLOCKS;
-            blank_rail  <= rail;
+            blank_count  <= BLANK_CLOCKS;
+            blank_rail   <= rail;
+            blank_forced <= forced;
         end else begin
             blank_count <= blank_count - 5'd1;
         end
     end
 
-    assign stale = (window_end ? 6'(1) << rail : '0) | ((blank_count != '0) ? 6'(1) << blank_rail : '0);
+    // A forced window leaves the rail's decisions fresh, so that a rail that read low is filled again at
+    // its next turn without waiting 8 coil cycles for its tap to come round; its next reading stops it.
+    assign stale = ((window_end && !forced) ? 6'(1) << rail : '0)
+                 | ((blank_count != '0 && !blank_forced) ? 6'(1) << blank_rail : '0);
 
     // Surplus short
     // The short is raised late in the negative half, where the coil is already clamped to 0 V, and the

@@ -122,6 +122,7 @@ module sequencer_tb;
     // First valid reading of rail_3v6's service tap after a reset, and the first arm after it
     realtime first_3v6_read = -1.0;
     realtime first_arm = -1.0;
+    realtime first_window_end;
 
     always @(negedge rst_n) begin
         first_3v6_read = -1.0;
@@ -492,6 +493,12 @@ module sequencer_tb;
         check("forced window counted from arm", arm_fall - arm_rise == 4 * PERIOD,
               $sformatf("(%0.0f ns)", arm_fall - arm_rise));
         check("empty rail filled", rail[2] > 0.0, $sformatf("(%0.3f V)", rail[2]));
+        // its readings stay fresh, so it is filled again at its next turn, before its tap comes round
+        first_window_end = arm_fall;
+        wait (arm && ref_sel[2]);
+        #1;
+        check("empty rail forced again within five coil cycles", arm_rise - first_window_end < 5 * 2 * HALF_CYCLE,
+              $sformatf("(%0.1f us later)", (arm_rise - first_window_end) / 1000));
         offset = -1e-3;
 
         $display("directed_failures = %0d", failed);

@@ -32,8 +32,10 @@ the newer taken after the rail's last window. At the rise of phase the sequencer
 turn that is out of its band, selects it as the comparator's reference and arms a fill for the rising
 crossing or a bleed for the falling one. Surplus link power at high coil peaks is removed by shorting the
 tank at its zero crossing in a number of cycles in sixteen, a level stepped by rail_3v6's readings, and
-rail_3v6 is bled back into its band when the diodes lift it. At start-up every rail but rail_3v6 is
-filled a fixed time after the fall of phase until rail_3v6 first reads above its service tap.
+rail_3v6 is bled back into its band when the diodes lift it. No rail is serviced before rail_3v6's
+first reading. While rail_3v6 reads below its service tap, every other rail that reads low is filled a
+fixed time after the fall of phase whatever the comparator says, for 2 to 6 clock periods by its target,
+and again at each of its turns until a reading finds it at its target.
 
 ## Results
 

@@ -286,3 +286,6 @@ one period after the short instead of three was tried and was worse: at a coil w
 rail the comparator's answer, which sets the switch's direction, flipped before the switch was set, and
 most forced arms gave no window. A rail whose arm did not fire now still has had its turn, and the forced
 windows grow with the rail's target (2 to 6 clock periods).
+A forced window now also leaves the rail's readings fresh, so that the rail is filled again at its next
+turn until a reading finds it at its target. With both changes the start-up bench read 25.4% at tt and
+21.8% at ss (signoff sim startup, schematic), against 19.9% at tt before them.
