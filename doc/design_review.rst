@@ -204,7 +204,9 @@ Figures are from the schematic.
    * - DR28
      - Timed fills only under 0.5 V would stall start-up.
      - Serious
-     - Start-up fills of every rail but rail_3v6 a fixed time after the fall of phase; the comparator's
+     - Start-up fills of every rail but rail_3v6 a fixed time after the fall of phase, for 2 to 6 clock
+       periods by the rail's target, at each of the rail's turns until it reads at its target, with dir
+       turned over each period so that the driver sets whatever the comparator reads; the comparator's
        dividers fire rail_3v6 at its own crossing with rail_3v6 at 3.1 V at ss.
      - Row startup at every corner; the long start-up run at ss is not built yet (pending item
        startup_long)

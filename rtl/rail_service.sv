@@ -246,6 +246,10 @@ module rail_service (
                         state_next     = IDLE;
                     end else begin
                         count_next = count - 5'd1;
+                        // A forced window turns dir over each period, so that the driver sets even when
+                        // the comparator's answer turned between its sample and the arm; once set, the
+                        // driver's latch ignores dir
+                        if (forced) dir_next = !dir;
                     end
                 end
 

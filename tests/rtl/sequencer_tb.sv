@@ -123,6 +123,10 @@ module sequencer_tb;
     realtime first_3v6_read = -1.0;
     realtime first_arm = -1.0;
     realtime first_window_end;
+    int      dir_turns;
+
+    always @(posedge arm) dir_turns = 0;
+    always @(dir) if (arm) dir_turns++;
 
     always @(negedge rst_n) begin
         first_3v6_read = -1.0;
@@ -492,6 +496,7 @@ module sequencer_tb;
         #1;
         check("forced window counted from arm", arm_fall - arm_rise == 4 * PERIOD,
               $sformatf("(%0.0f ns)", arm_fall - arm_rise));
+        check("dir turned over in the forced window", dir_turns >= 2, $sformatf("(%0d turns)", dir_turns));
         check("empty rail filled", rail[2] > 0.0, $sformatf("(%0.3f V)", rail[2]));
         // its readings stay fresh, so it is filled again at its next turn, before its tap comes round
         first_window_end = arm_fall;

@@ -289,3 +289,11 @@ windows grow with the rail's target (2 to 6 clock periods).
 A forced window now also leaves the rail's readings fresh, so that the rail is filled again at its next
 turn until a reading finds it at its target. With both changes the start-up bench read 25.4% at tt and
 21.8% at ss (signoff sim startup, schematic), against 19.9% at tt before them.
+
+## Forced start-up arms that never closed
+In an 800 us start-up slice at tt about half of the forced arms gave no window. A forced fill sets dir
+to the opposite of the comparator's sampled answer so that the driver sets at once, but near a low
+rail's crossing the answer turned in the period between the sample and the arm, so out equalled dir when
+arm arrived. A forced window now turns dir over every period; once set, the driver's latch ignores dir.
+The start-up bench then read 34.2% at tt and 29.9% at ss (signoff sim startup, schematic), against 25.4%
+and 21.8% without it.
