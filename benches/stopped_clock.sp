@@ -32,6 +32,7 @@ xdut coil coil_rtn rail_0v6 rail_1v2 rail_1v8 rail_2v4 rail_3v0 rail_3v6 electro
 
 .control
 tran 20n 120u 0 50n
+rusage time totiter traniter tranpoints
 
 * first window of rail_0v6, and anything after it
 meas tran opened when v(xdut.xrails.gate_n0)=1.8 rise=1

@@ -156,11 +156,12 @@ module rail_service (
         count_next     = count;
 
         if (start_pick) begin
-            // Drop an arm that never fired, then choose this cycle's rail. A rail whose service did not
-            // end in a window has still had its turn, so that a rail whose arms never fire cannot hold
-            // every pick.
+            // Drop an arm that never fired, then choose this cycle's rail. A rail whose fill was armed
+            // and never fired has still had its turn, so that a rail whose crossing the coil never
+            // reaches cannot hold every pick. A bleed that never fired keeps the turn, so that the rail
+            // that takes the electrode's current during a step is bled again in the next cycle.
             arm_next = 1'b0;
-            if (state != IDLE) last_rail_next = rail;
+            if (state == ARMED && kind == FILL) last_rail_next = rail;
             if (pick_found) begin
                 kind_next  = pick_kind;
                 rail_next  = pick_rail;

@@ -39,7 +39,66 @@ and again at each of its turns until a reading finds it at its target.
 
 ## Results
 
-RESULTS_HERE
+Every figure below is from the schematic (no layout is drawn or extracted yet), simulated by
+`signoff run signoff/kiers.toml` in the CI run of commit 1aefd5a on 2026-12-21 (`.ci/run` on a fresh
+clone with `shared/` beside it, on this 8-core machine), read from `build/signoff/kiers/report.json`
+and the decks' logs. The revision after it changes only which rail has the next turn after a bleed that
+never fired; regulate, the one row that run missed, and the rows marked † were run again on that
+revision with `signoff sim` (schematic), and the rest were not.
+
+| Row | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| pulse_energy_tt, energy of one whole biphasic pulse against a linear source | ≤ 55% | 45.0% | | |
+| pulse_charge_tt, smaller phase charge of that pulse | ≥ 0.6 uC | 0.673 uC | | |
+| turn_on, comparator firing delay at the crossing (4.0 / 5.0 V peak) | ≤ 40 ns | 20.2 / 21.5 | 26.0 / 28.4 | 23.9 / 23.0 |
+| turn_on_mismatch, worst of 10 samples at 4.0 V | ≤ 40 ns | 21.9 | | |
+| turn_on_stretch (stretch row, gates nothing) | ≤ 15 ns | missed: 21.5 | 28.4 | 23.9 |
+| window_charge, rail_3v6's shortest window at 4.0 V | ≥ 1 nC | 3.88 | 2.97 | 4.22 |
+| threshold, ladder tap decision error | ≤ 3% | 0.03 | 0.13 | 0.17 |
+| threshold_mismatch, worst of 30 samples a corner | ≤ 3% | | 1.73 (worst) | |
+| electrode_ron | ≤ 150 Ohm | 70.7 | 72.8 | 66.9 |
+| dead_time | ≥ 50 ns | 197 | 197 | 197 |
+| quiescent, at a 4.0 V peak, with the sequencer's OpenSTA estimate (14.2 uW) | ≤ 140 uW | 99.7 | | |
+| regulate, worst rail error through two electrode steps | ≤ 150 mV | CI: 171.8 (missed); again: REG_TT | 71.3 † REG_SS | 71.7 † REG_FF |
+| startup, slowest rail 2 ms after release | ≥ 25% | 34.2 † SU_TT | 29.9 † SU_SS | 37.6 † SU_FF |
+| comparator_startup | ≤ 20 us | 0 | 0 | 0 |
+| comparator_loop, phase margin | ≥ 45 deg | 61.7 | 63.8 | 59.3 |
+| window_longest, longest window on rail_0v6 to rail_3v0 as a share of the band | ≤ 80% | 59.3 | 59.9 | 62.8 † WL_FF |
+| off_switch_current at 5.0 V | ≤ 1000 nA | 235 | 70 | 603 |
+| off_switch_vmax_lag at 5.0 V | ≤ 100 mV | 27.3 | 22.3 | 45.9 |
+| stopped_clock_open | ≤ 1.2 us | 0.763 | 0.904 | 0.684 |
+| stopped_clock_rail | ≤ 0.7 V | 0.660 | 0.666 | 0.652 |
+| reference_settle | ≤ 1000 ns | 442 | 546 | 351 |
+| decision_wrong, decision_invalid | 0 | 0, 0 | 0, 0 | 0, 0 |
+| sequencer_cases (Icarus), logic_reset (Icarus) | 0 | 0, 0 | | |
+| pulse_energy, phase_charge, model_agreement (model), logic_bench, flow_setup, flow_hold, flow_violations | | pending: the model, the logic bench and the flow are not built yet | | |
+
+Every whole-channel deck printed no invalid decision. Where a cell is marked †, the first figure is
+from the CI run and the second from the run on the final revision.
+
+### CPU time of the whole-channel decks
+
+374 transistors in the whole channel, 0.1% relative tolerance, no device bypass. Figures from each
+deck's rusage lines at tt in the same CI run (stopped_clock: `signoff sim` on the final revision), with
+up to 8 decks sharing the 8 cores, which made an iteration about twice as slow as with few decks
+running: an 800 us slice of the start-up deck at tt, run beside one other deck on the same day, took
+1.25 ms an iteration (262 s for 208,870 iterations, 416 points a coil cycle).
+
+| Deck | Simulated | Time points a coil cycle | Iterations a point | ms an iteration | CPU time |
+|---|---|---|---|---|---|
+| pulse | 10.22 ms | 431 | 4.60 | 2.23 | 5,647 s (94 min) |
+| regulate | 3 ms | 437 | 4.59 | 2.61 | 1,963 s |
+| startup | 2 ms | 546 | 4.04 | 2.62 | 1,445 s |
+| quiescent | 1 ms | 461 | 4.30 | 2.62 | 648 s |
+| window_charge | 0.7 ms | 475 | 4.25 | 2.51 | 444 s |
+| window_limit | 0.4 ms | 499 | 4.33 | 2.57 | 278 s |
+| stopped_clock | 0.12 ms | 345 | 4.51 | 2.97 | 69 s |
+
+The CI run took 6,130 s of wall time (1 h 42 min) and 21,854 s of CPU (6 h 4 min, user and system),
+against the plan's 25 CPU minutes for the pulse deck and 45 minutes for CI. Both are missed. The cause
+is the cost of a time point: the decks take 430 to 550 points a coil cycle, most of them within a few
+hundred ns of the sequencer's edges and the latch's decisions, at 4 to 4.6 iterations a point, and the
+pulse runs 1,278 coil cycles. The pulse deck alone, started first, sets CI's wall time.
 
 ## Using it
 

@@ -297,3 +297,10 @@ rail's crossing the answer turned in the period between the sample and the arm, 
 arm arrived. A forced window now turns dir over every period; once set, the driver's latch ignores dir.
 The start-up bench then read 34.2% at tt and 29.9% at ss (signoff sim startup, schematic), against 25.4%
 and 21.8% without it.
+
+## Return rail over its band after the rail turn change
+In the CI run of the change above regulate read 171.8 mV at tt (71.3 at ss, 71.7 at ff): rail_1v8, which
+takes the electrode's current during the first steps, rose to 1.97 V. The turn had been made to pass on
+after any service that ended without a window, so a bleed of rail_1v8 that did not fire in one cycle
+waited for every other rail that was out of band. Only a fill that was armed and never fired now gives
+up its turn; a bleed keeps it, as before the change.
