@@ -304,3 +304,8 @@ takes the electrode's current during the first steps, rose to 1.97 V. The turn h
 after any service that ended without a window, so a bleed of rail_1v8 that did not fire in one cycle
 waited for every other rail that was out of band. Only a fill that was armed and never fired now gives
 up its turn; a bleed keeps it, as before the change.
+That change did not move the figure: regulate at tt read 171.782 mV again on the revision with it
+(signoff sim regulate, schematic), and 71.3 mV at ss and 71.7 mV at ff. A 200 us slice at tt showed no
+service before 187 us, as expected with every rail started inside its band, so the overfill of rail_1v8
+comes later in the run; its cause is not found yet, and the row stands in the pending list with its
+figure.
