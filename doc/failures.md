@@ -309,3 +309,8 @@ That change did not move the figure: regulate at tt read 171.782 mV again on the
 service before 187 us, as expected with every rail started inside its band, so the overfill of rail_1v8
 comes later in the run; its cause is not found yet, and the row stands in the pending list with its
 figure.
+The same regulate netlist at tt, run with plain `ngspice -b` outside signoff with a longer save list and
+no measurements, read rail_1v8 at most 1.871 V over the whole 3 ms (71 mV), with rail_1v8 an ideal 1 uF
+capacitor: the 1.97 V overfill is an event that the run meets or misses with small numerical changes, so
+regulate at tt is marginal rather than failed in every run. Which service sequence lets rail_1v8 take
+about 100 nC more than its bleeds remove is not found yet.
