@@ -7,9 +7,9 @@
 xr_coil_in coil coil_div vss sky130_fd_pr__res_high_po_0p69 l=924  $ 131 kOhm at the node, so 20 fF of wiring moves turn-on by under 3.5 ns
 xr_coil_up rail_3v6 coil_div vss sky130_fd_pr__res_high_po_0p69 l=990  $ 15 units, 0.28 of rail_3v6
 xr_coil_dn coil_div vss vss sky130_fd_pr__res_high_po_0p69 l=660  $ 10 units
-* The lead is filtered through its own resistor, so the fast rise of the coil as the clamp
+* The phase-lead capacitor is fed through its own resistor, so the fast rise of the coil as the clamp
 * lets go does not fire rail_1v2 early.
-xr_lead coil lead vss sky130_fd_pr__res_high_po_0p69 l=317  $ 150 kOhm, 44 ns with the lead
+xr_lead coil lead vss sky130_fd_pr__res_high_po_0p69 l=317  $ 150 kOhm, 44 ns with the phase-lead capacitor
 xc_lead lead coil_div sky130_fd_pr__cap_mim_m3_1 w=12 l=11.8  $ 290 fF puts turn-on midway between ss and ff
 
 * divide the reference

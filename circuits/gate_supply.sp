@@ -9,7 +9,7 @@ xp_sense sense sense coil vmax sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 nf=1 ad=0.5 
 xn_sense sense sense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 nf=1 ad=0.5 as=0.5 pd=3.0 ps=3.0  $ long, about 1 uA at a 3.6 V coil
 xp_compare below sense rail_3v6 vmax sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 nf=1 ad=0.5 as=0.5 pd=3.0 ps=3.0  $ matches the coil's pair
 xn_compare below sense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 nf=1 ad=0.5 as=0.5 pd=3.0 ps=3.0  $ matches the coil's pair
-* The lead moves sense ahead of the coil by its slope, which cancels most of
+* The phase-lead capacitor moves sense ahead of the coil by its slope, which cancels most of
 * the comparator's 30 to 50 ns on both the rising and the falling coil.
 xc_lead coil sense sky130_fd_pr__cap_mim_m3_1 w=12 l=12  $ 0.29 pF on the stack's 0.1 MOhm
 

@@ -165,7 +165,7 @@ Figures are from the schematic.
      - The prediction is the difference of two large RC products, so each 10 fF on the divider node moves
        turn-on by 2.4 ns.
      - Minor
-     - The coil divider lowered to 131 kOhm and the lead fed through 150 kOhm; 20 fF on each divider node
+     - The coil divider lowered to 131 kOhm and the phase-lead capacitor fed through 150 kOhm; 20 fF on each divider node
        moves turn-on by 2.8 ns at most (was 5.7 ns).
      - Row turn_on; a scratch copy of the turn_on deck with 20 fF added on each divider node; turn_on on
        the extracted comparator (pending)

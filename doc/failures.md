@@ -256,8 +256,8 @@ With vmax at 4.47 V the rail-level hand-over device saw 0.87 V of source-gate vo
 per driver at ff. It is now 1 um wide and long, 53 nA at its peak.
 
 ## Faster coil divider fired rail_1v2 early
-A 100 kOhm coil divider with its lead alone followed the coil's steep rise as the clamp lets go and
-fired rail_1v2 up to 47 ns early at ss and 5.0 V. The lead now has 150 kOhm in series.
+A 100 kOhm coil divider with its phase-lead capacitor alone followed the coil's steep rise as the clamp lets go and
+fired rail_1v2 up to 47 ns early at ss and 5.0 V. The phase-lead capacitor now has 150 kOhm in series.
 
 ## Low-impedance reference divider made every rail early
 Lowering the reference divider as well removed the amplifier's kick into it, made every rail 10 to 20
