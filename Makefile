@@ -4,9 +4,9 @@ BUILD := build
 RTL := rtl/clock_gate.sv rtl/electrode_stepper.sv rtl/rail_reader.sv rtl/rail_service.sv rtl/sequencer.sv
 VENV := $(BUILD)/venv
 
-.PHONY: all rtl power venv test pulse clean print-rtl
+.PHONY: all rtl power layout venv test pulse clean print-rtl
 
-all: rtl power
+all: rtl power layout
 
 # Icarus image of the sequencer for d_cosim
 rtl: $(BUILD)/rtl/sequencer.vvp
@@ -20,6 +20,16 @@ power: $(BUILD)/power/sequencer_idle_uw.txt
 
 $(BUILD)/power/sequencer_idle_uw.txt: $(RTL) scripts/sequencer_power.sh scripts/power/idle_tb.sv scripts/power/idle_power.tcl
 	scripts/sequencer_power.sh
+
+# Drawn cells, from their Magic scripts
+LAYOUT_CELLS :=
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(LAYOUT_CELLS:%=$(BUILD)/layout/%.gds)
+
+$(BUILD)/layout/%.gds: layout/%.tcl
+	@mkdir -p $(dir $@)
+	cd $(dir $@) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null
 
 # Python for the project's own tests
 venv: $(VENV)/bin/python
