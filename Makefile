@@ -4,7 +4,7 @@ BUILD := build
 RTL := rtl/clock_gate.sv rtl/electrode_stepper.sv rtl/rail_reader.sv rtl/rail_service.sv rtl/sequencer.sv
 VENV := $(BUILD)/venv
 
-.PHONY: all rtl power layout venv test pulse clean print-rtl
+.PHONY: all rtl power layout venv test pulse crossings well_charge startup_offsets startup_long clean print-rtl
 
 all: rtl power layout
 
@@ -45,6 +45,14 @@ test: all venv
 # One whole pulse at the typical corner
 pulse: all
 	signoff sim signoff/kiers.toml pulse --corner tt --out $(BUILD)/signoff/pulse
+
+# Block benches at the crossings of the ranges, outside CI
+crossings: all
+	scripts/crossings.sh
+
+# Long and patched-copy runs, outside CI
+well_charge startup_offsets startup_long: all
+	scripts/long_run.sh $@
 
 clean:
 	rm -rf $(BUILD)
