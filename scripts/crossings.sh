@@ -6,6 +6,7 @@ out=build/crossings
 jobs=${JOBS:-3}
 benches="threshold decision ref_mux_settle comparator_loop comparator_startup turn_on off_switch electrode_ron dead_time"
 corners="slow_cold fast_hot_low ff_passives_high ss_passives_low"
+commit=$(git describe --always --dirty)
 rm -rf $out
 mkdir -p $out
 
@@ -20,7 +21,7 @@ done | xargs -P "$jobs" -L 1 sh -c '
     || echo "crossings: $0 at $1 ended with an error"'
 
 # Write the record, failures too
-python3 scripts/crossings_report.py $out "$(git rev-parse --short HEAD)" $benches -- $corners > doc/crossings.md
+python3 scripts/crossings_report.py $out "$commit" $benches -- $corners > doc/crossings.md
 status=$?
 echo "crossings: doc/crossings.md written"
 exit $status

@@ -49,7 +49,7 @@ def main(argv):
 
     # Collect every run, and count what failed to run or missed
     table = []
-    misses = 0
+    misses = stretch = 0
     for bench in benches:
         for corner in corners:
             try:
@@ -60,7 +60,9 @@ def main(argv):
                 misses += 1
                 continue
             for name, limit, worst, unit, status in rows:
-                if not status.startswith("met"):
+                if "stretch" in status and not status.startswith("met"):
+                    stretch += 1
+                elif not status.startswith("met"):
                     misses += 1
                 table.append((bench, corner, name, limit, worst, unit, status))
 
@@ -76,7 +78,7 @@ def main(argv):
     print("| ff_passives_high | ff | 70 C | 1.89 V | 5.0 V | high |")
     print("| ss_passives_low | ss | 0 C | 1.71 V | 4.0 V | low |")
     print()
-    print(f"{misses} rows missed or did not run.\n")
+    print(f"{misses} rows missed or did not run, and {stretch} stretch rows (which gate nothing) missed.\n")
     print("| Bench | Crossing | Row | Limit | Worst | Unit | Status |")
     print("|---|---|---|---|---|---|---|")
     for entry in table:

@@ -53,6 +53,13 @@ def test_record_counts_misses_and_failed_runs(tmp_path):
     done = subprocess.run([sys.executable, str(ROOT / "scripts/crossings_report.py"), str(tmp_path), "abc123",
                            "turn_on", "--", "slow_cold", "fast_hot_low"], capture_output=True, text=True)
     assert done.returncode == 0
-    assert "2 rows missed or did not run." in done.stdout
+    assert "2 rows missed or did not run, and 0 stretch rows" in done.stdout
     assert "| turn_on | fast_hot_low | (run failed, see its log)" in done.stdout
     assert "commit abc123" in done.stdout
+
+
+def test_stretch_misses_counted_apart(tmp_path):
+    write_run(tmp_path / "turn_on-slow_cold", table=TABLE.replace("missed on the schematic", "missed on the schematic (stretch)"))
+    done = subprocess.run([sys.executable, str(ROOT / "scripts/crossings_report.py"), str(tmp_path), "abc123",
+                           "turn_on", "--", "slow_cold"], capture_output=True, text=True)
+    assert "0 rows missed or did not run, and 1 stretch rows" in done.stdout
