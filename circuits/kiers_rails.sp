@@ -2,6 +2,7 @@
 .include clamp.sp
 .include rail_switch.sp
 .include switch_driver.sp
+.include switch_driver_0v6.sp
 .include gate_supply.sp
 .include comparator.sp
 .include ref_mux.sp
@@ -30,7 +31,7 @@ xsw4 coil rail_3v0 gate_n4 gate_p4 rail_3v6 vss rail_switch
 xsw5 coil rail_3v6 gate_n5 gate_p5 rail_3v6 vss rail_switch
 * rail_0v6's one-shot is shorter, because 1.2 us of tank current would lift rail_0v6 past 0.7 V if
 * the clock stopped during its window, while its longest window is under 0.5 us.
-xdrv0 arm_h armb_h sel_h0 dir_h dirb_h out outb gate_n0 gate_p0 vmax rail_3v6 vss switch_driver shot_length=105
+xdrv0 arm_h armb_h sel_h0 dir_h dirb_h out outb gate_n0 gate_p0 vmax rail_3v6 vss switch_driver_0v6
 xdrv1 arm_h armb_h sel_h1 dir_h dirb_h out outb gate_n1 gate_p1 vmax rail_3v6 vss switch_driver
 xdrv2 arm_h armb_h sel_h2 dir_h dirb_h out outb gate_n2 gate_p2 vmax rail_3v6 vss switch_driver
 xdrv3 arm_h armb_h sel_h3 dir_h dirb_h out outb gate_n3 gate_p3 vmax rail_3v6 vss switch_driver

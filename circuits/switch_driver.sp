@@ -1,5 +1,5 @@
 * Rail switch driver
-.subckt switch_driver arm arm_b sel dir dir_b out outb gate_n gate_p vmax rail_3v6 vss shot_length=180
+.subckt switch_driver arm arm_b sel dir dir_b out outb gate_n gate_p vmax rail_3v6 vss
 
 * set on arm and sel when out differs from dir
 * The stack returns to arm_b, so it cannot set while arm is low. The comparator
@@ -22,11 +22,11 @@ xn_keep latch_b latch set_sel vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1 ad=0
 xp_latch latch latch_b rail_3v6 rail_3v6 sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=1 ad=4.0 as=4.0 pd=17.0 ps=17.0  $ threshold of the former window inverter
 xn_latch latch latch_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 nf=1 ad=3.0 as=3.0 pd=13.0 ps=13.0  $ threshold of the former window inverter
 
-* time out after 1.2 us, or less where shot_length is shorter
+* time out after 1.2 us
 * Fresh runs down into latch_b while the latch is set and recharges from it
 * once the latch is cleared. A timed-out latch stays set, so fresh stays empty
 * and the switch stays open with no current until arm or sel falls.
-xr_shot latch_b fresh vss sky130_fd_pr__res_high_po_0p35 l={shot_length}  $ 0.2 MOhm at the default length
+xr_shot latch_b fresh vss sky130_fd_pr__res_high_po_0p35 l=180  $ 0.2 MOhm
 xc_shot fresh vss sky130_fd_pr__cap_mim_m3_1 w=42 l=42  $ 3.6 pF
 
 * gate the switch with the one-shot
