@@ -4,7 +4,7 @@ BUILD := build
 RTL := rtl/clock_gate.sv rtl/electrode_stepper.sv rtl/rail_reader.sv rtl/rail_service.sv rtl/sequencer.sv
 VENV := $(BUILD)/venv
 
-.PHONY: all rtl power layout venv test pulse clean print-rtl
+.PHONY: all rtl power layout layout-png venv test pulse clean print-rtl
 
 all: rtl power layout
 
@@ -22,14 +22,26 @@ $(BUILD)/power/sequencer_idle_uw.txt: $(RTL) scripts/sequencer_power.sh scripts/
 	scripts/sequencer_power.sh
 
 # Drawn cells, from their Magic scripts
-LAYOUT_CELLS :=
+LAYOUT_CELLS := switch_driver switch_driver_0v6
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: $(LAYOUT_CELLS:%=$(BUILD)/layout/%.gds)
 
+# both drivers share one drawing
+$(BUILD)/layout/switch_driver.gds $(BUILD)/layout/switch_driver_0v6.gds: layout/switch_driver_cell.tcl
+
 $(BUILD)/layout/%.gds: layout/%.tcl
 	@mkdir -p $(dir $@)
 	cd $(dir $@) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null
+
+# Pictures of the drawn cells for the documents, from KLayout's Python
+LAYOUT_PNGS := switch_driver
+PYTHON_EXE ?= python3
+
+layout-png: $(LAYOUT_PNGS:%=doc/%_layout.png)
+
+doc/%_layout.png: $(BUILD)/layout/%.gds scripts/layout_png.py
+	$(PYTHON_EXE) scripts/layout_png.py $< $@
 
 # Python for the project's own tests
 venv: $(VENV)/bin/python
