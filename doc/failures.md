@@ -314,3 +314,16 @@ no measurements, read rail_1v8 at most 1.871 V over the whole 3 ms (71 mV), with
 capacitor: the 1.97 V overfill is an event that the run meets or misses with small numerical changes, so
 regulate at tt is marginal rather than failed in every run. Which service sequence lets rail_1v8 take
 about 100 nC more than its bleeds remove is not found yet.
+
+## Switch driver's substrate ring with vias on every side
+The first drawing of the switch driver failed Magic's and KLayout's DRC at the four corners of the
+substrate ring round the block (mcon spacing under 0.19 um, metal1 under 0.14 um wide), because the
+kit's guard_ring procedure runs each side's via strip into the corner. The ring now has vias on its
+left side only, where vss enters from its track.
+
+## Switch driver's gate bars 0.065 um from the stripes
+The same drawing gave 646 metal1 spacing errors in Magic (92 in KLayout) between the stripe ends and
+the gate bars. The devices were generated with the bottom gate contacts left out (botc 0), and the
+kit's MOS generator then widens the ring on that side and moves the device off the ring's centre by
+half of that, so the stripes and pads sat about 0.07 um from where the script put the bar. Every device
+now keeps both rows of gate contacts and stays centred in its ring, and only the top row is wired.
