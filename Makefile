@@ -22,7 +22,7 @@ $(BUILD)/power/sequencer_idle_uw.txt: $(RTL) scripts/sequencer_power.sh scripts/
 	scripts/sequencer_power.sh
 
 # Drawn cells, from their Magic scripts
-LAYOUT_CELLS :=
+LAYOUT_CELLS := comparator
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: $(LAYOUT_CELLS:%=$(BUILD)/layout/%.gds)

@@ -24,6 +24,8 @@ xdriver1 0 rail_3v6 0 0 rail_3v6 out outb gate_n1 gate_p1 rail_3v6 rail_3v6 0 sw
 
 * Loop opening at the strap. The drive is held off through 1 TOhm until the
 * operating point is known, then the strap opens and the drive takes over.
+* The strap is opened through its model's sheet resistance, because an extracted
+* netlist renumbers its devices; rstrap is the only res_generic_m1 in this bench.
 vdrive drive 0 dc 1.8 ac 1
 rdrive drive xcomparator.tail_gate 1e12
 * tail gate capacitance, kept on the bias node once the loop is open
@@ -32,6 +34,7 @@ cgate_estimate xcomparator.bias 0 15f
 .control
 set num_threads=1
 let worst = 180
+let strap_rsh = @sky130_fd_pr__res_generic_m1[rsh]
 foreach level 0.6 1.2 1.8 2.4 3.0 3.6
   alterparam rail = $level
   reset
@@ -39,7 +42,7 @@ foreach level 0.6 1.2 1.8 2.4 3.0 3.6
   let bias = v(xcomparator.bias)
   alter vdrive dc = $&bias
   alter rdrive resistance = 1m
-  alter r.xcomparator.rstrap resistance = 1e12
+  altermod sky130_fd_pr__res_generic_m1 rsh = 1e11
   ac dec 40 1k 10g
 
   * return ratio and its phase margin
@@ -57,7 +60,7 @@ foreach level 0.6 1.2 1.8 2.4 3.0 3.6
   if margin < worst
     let worst = margin
   end
-  alter r.xcomparator.rstrap resistance = 0.1
+  altermod sky130_fd_pr__res_generic_m1 rsh = $&strap_rsh
 end
 let phase_margin_deg = worst
 print phase_margin_deg

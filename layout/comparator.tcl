@@ -1,0 +1,488 @@
+# Predictive rail comparator layout
+
+# Coordinates below are in um on the 5 nm grid; Magic takes internal units of 5 nm.
+snap internal
+drc off
+file delete -force comparator.mag
+load comparator
+box values 0 0 0 0
+
+proc grid {value} {
+    return [expr {int(round($value * 200.0))}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [grid $x1] [grid $y1] [grid $x2] [grid $y2]
+    paint $layer
+}
+
+# Device cells from the kit's generators, each parameter set made once
+array set cells {}
+proc device {instance generator params x y} {
+    global cells
+    set key "$generator $params"
+    if {![info exists cells($key)]} {
+        set cells($key) [magic::gencell_makecell sky130::$generator {*}$params]
+        load comparator
+    }
+    box values 0 0 0 0
+    getcell $cells($key) child 0 0 parent [grid $x] [grid $y]
+    identify $instance
+}
+
+# Contacts
+proc mcon {x y} {
+    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    rect metal1 [expr {$x - 0.145}] [expr {$y - 0.115}] [expr {$x + 0.145}] [expr {$y + 0.115}]
+}
+
+proc via1 {x y} {
+    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc via2 {x y} {
+    rect metal2 [expr {$x - 0.2}] [expr {$y - 0.16}] [expr {$x + 0.2}] [expr {$y + 0.16}]
+    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+proc via3 {x y} {
+    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect metal4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+# Channel routing: metal2 runs vertically, metal3 horizontally
+array set tracks {}
+proc vwire {x y1 y2 {width 0.2}} {
+    set half [expr {$width / 2.0}]
+    rect metal2 [expr {$x - $half}] [expr {min($y1, $y2)}] [expr {$x + $half}] [expr {max($y1, $y2)}]
+}
+
+proc attach {net x ytrack} {
+    global tracks
+    via2 $x $ytrack
+    lappend tracks($net,$ytrack) $x
+}
+
+# Drop from a metal1 terminal at (x, y) to the net's track
+proc tap {net x y ytrack} {
+    via1 $x $y
+    vwire $x $y $ytrack
+    attach $net $x $ytrack
+}
+
+proc draw_tracks {} {
+    global tracks
+    foreach key [array names tracks] {
+        lassign [split $key ,] net y
+        set xs [lsort -real $tracks($key)]
+        rect metal3 [expr {[lindex $xs 0] - 0.2}] [expr {$y - 0.2}] [expr {[lindex $xs end] + 0.2}] [expr {$y + 0.2}]
+    }
+}
+
+# Trunk: a metal2 spine joining the net's tracks at the given heights
+proc trunk {net x heights {y1 {}} {y2 {}}} {
+    set ys $heights
+    if {$y1 ne {}} {lappend ys $y1}
+    if {$y2 ne {}} {lappend ys $y2}
+    set ys [lsort -real $ys]
+    vwire $x [expr {[lindex $ys 0] - 0.2}] [expr {[lindex $ys end] + 0.2}] 0.3
+    foreach y $heights {
+        attach $net $x $y
+    }
+}
+
+proc pin {net layer x y} {
+    box values [grid [expr {$x - 0.1}]] [grid [expr {$y - 0.1}]] [grid [expr {$x + 0.1}]] [grid [expr {$y + 0.1}]]
+    label $net c $layer
+}
+
+# MOS terminals of a generator cell centred at (x, y)
+# Source and drain strips sit l/2 + 0.145 either side, the gate contacts above and below.
+proc mos_geometry {type w l} {
+    if {$type eq "p"} {
+        return [dict create strip [expr {$l / 2.0 + 0.145}] gate [expr {$w / 2.0 + 0.32}] \
+            ring [expr {$w / 2.0 + 1.01}] ringx [expr {$l / 2.0 + 0.815}] outer [expr {$l / 2.0 + 0.96}]]
+    }
+    return [dict create strip [expr {$l / 2.0 + 0.145}] gate [expr {$w / 2.0 + 0.275}] \
+        ring [expr {$w / 2.0 + 0.965}] ringx [expr {$l / 2.0 + 0.815}] outer [expr {$l / 2.0 + 0.96}]]
+}
+
+# Tie the strip on one side (-1 left, +1 right) to the device's own ring
+proc tie_strip {type w l x y side} {
+    set g [mos_geometry $type $w $l]
+    set inner [expr {$x + $side * [dict get $g strip]}]
+    set outer [expr {$x + $side * ([dict get $g ringx] + 0.145)}]
+    rect metal1 [expr {min($inner, $outer)}] [expr {$y - 0.15}] [expr {max($inner, $outer)}] [expr {$y + 0.15}]
+    mcon [expr {$x + $side * [dict get $g ringx]}] $y
+}
+
+# Tie the gate on one end (-1 bottom, +1 top) to the ring
+proc tie_gate {type w l x y end} {
+    set g [mos_geometry $type $w $l]
+    set gate [expr {$y + $end * [dict get $g gate]}]
+    set ring [expr {$y + $end * [dict get $g ring]}]
+    rect metal1 [expr {$x - 0.15}] [expr {min($gate, $ring)}] [expr {$x + 0.15}] [expr {max($gate, $ring)}]
+    mcon $x $ring
+}
+
+proc dummy_mos {instance type w l x y} {
+    device $instance sky130_fd_pr__[string index $type 0]fet_g5v0d10v5 [list w $w l $l] $x $y
+    tie_strip $type $w $l $x $y -1
+    tie_strip $type $w $l $x $y 1
+    tie_gate $type $w $l $x $y [expr {$type eq "p" ? 1 : -1}]
+}
+
+# Join neighbouring rings of one row on local interconnect
+proc bridge {xleft xright y} {
+    rect locali $xleft [expr {$y - 0.15}] $xright [expr {$y + 0.15}]
+}
+
+# ---------------------------------------------------------------
+# Rows and channels
+# NMOS stubs drop to the channel below their row, PMOS stubs rise to the one above.
+set rowN 16.0
+set rowP 26.8
+set levelsN {vss 2 tail_n 3 tail_gate 4 bias 5 coil_div 6 amp 7 ref_div 8 amp_b 9 out 10 outb 11}
+set levelsP {rail_3v6 32 tail_p 33 tail_gate 34 coil_div 35 bias 36 ref_div 37 amp 38 amp_b 39 out 40 outb 41}
+
+# Place the input pairs common-centroid, dummy A B B A dummy
+# A is the coil input and B the reference input; mirrored units keep the centroids together.
+set unit 5.02
+set pairCentre 34.0
+set pairX {}
+for {set k 0} {$k < 6} {incr k} {
+    lappend pairX [expr {$pairCentre + ($k - 2.5) * $unit}]
+}
+set roles {dummy coil ref ref coil dummy}
+set sides {0 -1 -1 1 1 0}
+
+foreach x $pairX role $roles side $sides k {0 1 2 3 4 5} {
+    set gN [mos_geometry n 5 2.5]
+    set gP [mos_geometry p 5 2.5]
+    if {$role eq "dummy"} {
+        dummy_mos xn_dummy$k n 5 2.5 $x $rowN
+        dummy_mos xp_dummy$k p 5 2.5 $x $rowP
+        continue
+    }
+    set suffix [expr {$k < 3 ? "a" : "b"}]
+    set drain [expr {$role eq "coil" ? "bias" : "amp"}]
+    set gateNet ${role}_div
+    set sx [expr {$x + $side * [dict get $gN strip]}]
+    set dx [expr {$x - $side * [dict get $gN strip]}]
+
+    # NMOS unit, w=5 l=2.5; two in parallel make the 10/2.5 device
+    device xn_${role}_$suffix sky130_fd_pr__nfet_g5v0d10v5 {w 5 l 2.5} $x $rowN
+    tap tail_n $sx $rowN [dict get $levelsN tail_n]
+    tap $drain $dx $rowN [dict get $levelsN $drain]
+    tap $gateNet $x [expr {$rowN - [dict get $gN gate]}] [dict get $levelsN $gateNet]
+
+    # PMOS unit in the tail_p well, source tied to the well
+    device xp_${role}_$suffix sky130_fd_pr__pfet_g5v0d10v5 {w 5 l 2.5} $x $rowP
+    tie_strip p 5 2.5 $x $rowP $side
+    tap $drain $dx $rowP [dict get $levelsP $drain]
+    tap $gateNet $x [expr {$rowP + [dict get $gP gate]}] [dict get $levelsP $gateNet]
+    if {$k == 1} {
+        tap tail_p $sx $rowP [dict get $levelsP tail_p]
+    }
+}
+
+# Bridge the pair rings: NMOS to vss, PMOS to tail_p
+set ringHalf [dict get [mos_geometry n 5 2.5] ringx]
+for {set k 0} {$k < 5} {incr k} {
+    set left [expr {[lindex $pairX $k] + $ringHalf}]
+    set right [expr {[lindex $pairX [expr {$k + 1}]] - $ringHalf}]
+    bridge $left $right $rowN
+    bridge $left $right $rowP
+}
+
+# Tails, left of the pairs
+# xn_tail w=1 l=2 and xp_tail w=2 l=2, each source tied to its ring
+set xnTail [expr {[lindex $pairX 0] - 2.21 - 0.6 - 1.96}]
+device xn_tail sky130_fd_pr__nfet_g5v0d10v5 {w 1 l 2} $xnTail $rowN
+tie_strip n 1 2 $xnTail $rowN -1
+tap vss [expr {$xnTail - 1.145}] $rowN [dict get $levelsN vss]
+tap tail_n [expr {$xnTail + 1.145}] $rowN [dict get $levelsN tail_n]
+tap tail_gate $xnTail [expr {$rowN - [dict get [mos_geometry n 1 2] gate]}] [dict get $levelsN tail_gate]
+bridge [expr {$xnTail + 1.815}] [expr {[lindex $pairX 0] - $ringHalf}] $rowN
+
+# The rail_3v6 well of xp_tail stands 4 um clear of the tail_p well.
+set xpTail [expr {[lindex $pairX 0] - 2.21 - 4.0 - 1.96}]
+device xp_tail sky130_fd_pr__pfet_g5v0d10v5 {w 2 l 2} $xpTail $rowP
+tie_strip p 2 2 $xpTail $rowP -1
+tap rail_3v6 [expr {$xpTail - 1.145}] $rowP [dict get $levelsP rail_3v6]
+tap tail_p [expr {$xpTail + 1.145}] $rowP [dict get $levelsP tail_p]
+tap tail_gate $xpTail [expr {$rowP + [dict get [mos_geometry p 2 2] gate]}] [dict get $levelsP tail_gate]
+
+# Output inverters, right of the pairs
+# Each gate contact sits 0.05 um off centre, toward the tied source, to clear the drain stub.
+set invN {xn_inv1 1 1 amp amp_b xn_inv2 2 0.5 amp_b out xn_inv3 2 0.5 out outb}
+set invP {xp_inv1 2 1 amp amp_b xp_inv2 4 0.5 amp_b out xp_inv3 4 0.5 out outb}
+set lastRing [expr {[lindex $pairX 5] + 2.21}]
+set x $lastRing
+foreach {name w l gateNet drainNet} $invN {
+    set g [mos_geometry n $w $l]
+    set half [dict get $g outer]
+    set previous $x
+    set x [expr {$x + 0.6 + $half}]
+    device $name sky130_fd_pr__nfet_g5v0d10v5 [list w $w l $l] $x $rowN
+    tie_strip n $w $l $x $rowN -1
+    tap $drainNet [expr {$x + [dict get $g strip]}] $rowN [dict get $levelsN $drainNet]
+    tap $gateNet [expr {$x - 0.05}] [expr {$rowN - [dict get $g gate]}] [dict get $levelsN $gateNet]
+    bridge [expr {$previous - 0.145}] [expr {$x - [dict get $g ringx]}] $rowN
+    if {$name eq "xn_inv1"} {
+        tap vss [expr {$x - [dict get $g strip]}] $rowN [dict get $levelsN vss]
+    }
+    set x [expr {$x + $half}]
+}
+set rightN $x
+
+# The inverter PMOS share one rail_3v6 well, 4 um clear of the tail_p well.
+set x [expr {$lastRing + 3.4}]
+set first 1
+foreach {name w l gateNet drainNet} $invP {
+    set g [mos_geometry p $w $l]
+    set half [dict get $g outer]
+    set previous $x
+    set x [expr {$x + 0.6 + $half}]
+    device $name sky130_fd_pr__pfet_g5v0d10v5 [list w $w l $l] $x $rowP
+    tie_strip p $w $l $x $rowP -1
+    tap $drainNet [expr {$x + [dict get $g strip]}] $rowP [dict get $levelsP $drainNet]
+    tap $gateNet [expr {$x - 0.05}] [expr {$rowP + [dict get $g gate]}] [dict get $levelsP $gateNet]
+    if {$first} {
+        tap rail_3v6 [expr {$x - [dict get $g strip]}] $rowP [dict get $levelsP rail_3v6]
+        set first 0
+    } else {
+        bridge [expr {$previous - 0.145}] [expr {$x - [dict get $g ringx]}] $rowP
+    }
+    set x [expr {$x + $half}]
+}
+set rightP $x
+
+# ---------------------------------------------------------------
+# Divider arrays
+# Each string is a chain of equal units, interleaved about the centre unit with a dummy at
+# either end. Links alternate between the top and bottom ends of the units.
+set pitch 1.17
+set ringBottom 52.0
+set levelsB {link_a 51 link_b 50 link_c 49 vss 48 coil 47 coil_div 46 ref 45 ref_div 44 lead 43}
+set pattern ABCABCABCABABCABCABBBACBACBABACBACBACBA
+
+# Draw one array; strings maps a pattern letter to its ends {first-end-net last-end-net flipped}
+# A flipped string starts with a top link, so both its ends lie at the bottom.
+proc res_array {name length x0 pattern strings dummies} {
+    global pitch ringBottom levelsB
+    set h [expr {$length / 2.0 - 0.08}]
+    set yc [expr {$ringBottom + $h + 2.81}]
+    set nx [expr {[string length $pattern] + 2 * $dummies}]
+    set half [expr {$nx * $pitch / 2.0}]
+    set xc [expr {$x0 + $half + 0.41}]
+    device $name sky130_fd_pr__res_high_po_0p69 [list l $length nx $nx guard 1] $xc $yc
+    set top [expr {$yc + $h + 1.2}]
+    set bottom [expr {$yc - $h - 1.2}]
+    set ringTop [expr {$yc + $h + 2.81}]
+    set topLevels [dict create link_a [expr {$ringTop + 1}] link_b [expr {$ringTop + 2}] \
+        link_c [expr {$ringTop + 3}] rail_3v6 [expr {$ringTop + 4}]]
+
+    # Positions of each string's units
+    array set slots {}
+    for {set k 0} {$k < [string length $pattern]} {incr k} {
+        lappend slots([string index $pattern $k]) [expr {$xc + ($k + $dummies - ($nx - 1) / 2.0) * $pitch}]
+    }
+
+    foreach letter [array names slots] {
+        lassign [dict get $strings $letter] firstNet lastNet flipped
+        set xs $slots($letter)
+        set n [llength $xs]
+        set track link_[string tolower $letter]
+        for {set j 1} {$j < $n} {incr j} {
+            set xa [lindex $xs [expr {$j - 1}]]
+            set xb [lindex $xs $j]
+            set atTop [expr {($j % 2 == 0) != $flipped}]
+            set link ${name}_${letter}$j
+            if {$atTop} {
+                set y [dict get $topLevels $track]
+                tap $link $xa $top $y
+                tap $link $xb $top $y
+            } else {
+                set y [dict get $levelsB $track]
+                tap $link $xa $bottom $y
+                tap $link $xb $bottom $y
+            }
+        }
+
+        # String ends
+        foreach net [list $firstNet $lastNet] x [list [lindex $xs 0] [lindex $xs end]] end {first last} {
+            if {$end eq "first"} {
+                set atBottom $flipped
+            } else {
+                set atBottom [expr {(($n - 1) % 2 == 0) != $flipped}]
+            }
+            if {$atBottom} {
+                tap $net $x $bottom [dict get $levelsB $net]
+            } else {
+                tap $net $x $top [dict get $topLevels $net]
+            }
+        }
+    }
+
+    # Dummies and ring to vss; the left dummy drops to the vss track
+    set ringLeft [expr {$xc - $half - 0.325}]
+    set ringRight [expr {$xc + $half + 0.325}]
+    if {$dummies} {
+        set dl [expr {$xc - ($nx - 1) / 2.0 * $pitch}]
+        set dr [expr {$xc + ($nx - 1) / 2.0 * $pitch}]
+        foreach y [list $top $bottom] {
+            rect metal1 [expr {$ringLeft - 0.145}] [expr {$y - 0.15}] $dl [expr {$y + 0.15}]
+            mcon $ringLeft $y
+            rect metal1 $dr [expr {$y - 0.15}] [expr {$ringRight + 0.145}] [expr {$y + 0.15}]
+            mcon $ringRight $y
+        }
+        tap vss $dl $bottom [dict get $levelsB vss]
+    } else {
+        mcon $ringLeft $bottom
+        tap vss $ringLeft $bottom [dict get $levelsB vss]
+    }
+    return [list [expr {$xc + $half + 0.41}] [dict get $topLevels rail_3v6]]
+}
+
+# Coil divider: 66 um units, 14:15:10 for xr_coil_in, xr_coil_up, xr_coil_dn
+set arrayLeft 12.0
+lassign [res_array xr_coil 66 $arrayLeft $pattern \
+    {A {coil coil_div 1} B {rail_3v6 coil_div 0} C {coil_div vss 1}} 1] coilRight coilRail
+
+# Phase-lead resistor: four 79.25 um units make l=317
+lassign [res_array xr_lead 79.25 [expr {$coilRight + 2.0}] AAAA {A {coil lead 1}} 0] leadRight leadRail
+
+# Reference divider: 120 um units, same ratios
+lassign [res_array xr_ref 120 [expr {$leadRight + 2.0}] $pattern \
+    {A {ref ref_div 1} B {rail_3v6 ref_div 0} C {ref_div vss 1}} 1] refRight refRail
+
+# ---------------------------------------------------------------
+# Capacitors and strap, right of the transistor rows
+set capX [expr {max($rightN, $rightP) + 6.0}]
+
+# Take a top plate out on metal4 to a via stack; the stack keeps 2 um from the MIM layer (capm.11).
+proc stack {x yplate y} {
+    rect metal4 [expr {$x - 0.3}] [expr {min($yplate, $y) - 0.3}] [expr {$x + 0.3}] [expr {max($yplate, $y) + 0.3}]
+    rect metal3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    via3 $x $y
+    via2 $x $y
+}
+
+# xc_lead 12 x 11.8 um: top plate to lead, bottom plate to coil_div
+set leadCapX [expr {$capX + 6.93}]
+set leadCapY 21.6
+device xc_lead sky130_fd_pr__cap_mim_m3_1 {w 12 l 11.8} $leadCapX $leadCapY
+set xLeadTop [expr {$leadCapX - 3.0}]
+stack $xLeadTop [expr {$leadCapY + 5.0}] [expr {$leadCapY + 8.0}]
+vwire $xLeadTop [expr {$leadCapY + 8.0}] [dict get $levelsB lead] 0.3
+attach lead $xLeadTop [dict get $levelsB lead]
+set xLeadBottom [expr {$leadCapX - 7.3}]
+rect metal3 [expr {$leadCapX - 7.6}] [expr {$leadCapY + 4.6}] [expr {$leadCapX - 6.93}] [expr {$leadCapY + 5.4}]
+via2 $xLeadBottom [expr {$leadCapY + 5.0}]
+vwire $xLeadBottom [expr {$leadCapY + 5.0}] [dict get $levelsP coil_div] 0.3
+attach coil_div $xLeadBottom [dict get $levelsP coil_div]
+
+# xc_bias 4 x 4 um: top plate to bias, bottom plate to vss
+set biasCapX [expr {$leadCapX + 6.93 + 2.0 + 2.93}]
+set biasCapY 21.6
+device xc_bias sky130_fd_pr__cap_mim_m3_1 {w 4 l 4} $biasCapX $biasCapY
+set xBiasTop [expr {$biasCapX - 1.0}]
+stack $xBiasTop [expr {$biasCapY - 1.5}] [expr {$biasCapY - 4.2}]
+vwire $xBiasTop [expr {$biasCapY - 4.2}] [dict get $levelsN bias] 0.3
+attach bias $xBiasTop [dict get $levelsN bias]
+set xBiasBottom [expr {$biasCapX - 3.3}]
+rect metal3 [expr {$biasCapX - 3.6}] [expr {$biasCapY - 0.4}] [expr {$biasCapX - 2.93}] [expr {$biasCapY + 0.4}]
+via2 $xBiasBottom $biasCapY
+vwire $xBiasBottom $biasCapY [dict get $levelsN vss] 0.3
+attach vss $xBiasBottom [dict get $levelsN vss]
+
+# ---------------------------------------------------------------
+# Trunks
+# Left of the rows, joining the channels and the arrays; rstrap sits between tail_gate and bias.
+set trunkX 2.0
+set trunkStep 0.9
+set topRail [expr {max($coilRail, $refRail)}]
+trunk tail_gate $trunkX [list [dict get $levelsN tail_gate] [dict get $levelsP tail_gate]]
+set strapX [expr {$trunkX + $trunkStep}]
+set biasX [expr {$trunkX + 2 * $trunkStep}]
+trunk bias $biasX [list [dict get $levelsN bias] [dict get $levelsP bias]]
+trunk coil_div [expr {$trunkX + 3 * $trunkStep}] [list [dict get $levelsN coil_div] [dict get $levelsP coil_div] [dict get $levelsB coil_div]]
+trunk ref_div [expr {$trunkX + 4 * $trunkStep}] [list [dict get $levelsN ref_div] [dict get $levelsP ref_div] [dict get $levelsB ref_div]]
+trunk vss [expr {$trunkX + 5 * $trunkStep}] [list [dict get $levelsN vss] [dict get $levelsB vss]] 0.8
+trunk rail_3v6 [expr {$trunkX + 6 * $trunkStep}] [list [dict get $levelsP rail_3v6] $coilRail $refRail]
+trunk coil [expr {$trunkX + 7 * $trunkStep}] [list [dict get $levelsB coil]] 1.5
+trunk ref [expr {$trunkX + 8 * $trunkStep}] [list [dict get $levelsB ref]] 1.5
+
+# rstrap, the metal-1 strap from bias to the tail gates, w=0.5 l=5
+set strapY 21.0
+device rstrap sky130_fd_pr__res_generic_m1 {w 0.5 l 5} $strapX $strapY
+via1 $strapX [expr {$strapY + 2.64}]
+rect metal2 $trunkX [expr {$strapY + 2.51}] $strapX [expr {$strapY + 2.77}]
+via1 $strapX [expr {$strapY - 2.64}]
+rect metal2 $strapX [expr {$strapY - 2.77}] $biasX [expr {$strapY - 2.51}]
+
+# Right of the rows for the inverter nets
+set rightX [expr {max($rightN, $rightP) + 1.0}]
+trunk amp $rightX [list [dict get $levelsN amp] [dict get $levelsP amp]]
+trunk amp_b [expr {$rightX + 0.9}] [list [dict get $levelsN amp_b] [dict get $levelsP amp_b]]
+trunk out [expr {$rightX + 1.8}] [list [dict get $levelsN out] [dict get $levelsP out]]
+trunk outb [expr {$rightX + 2.7}] [list [dict get $levelsN outb] [dict get $levelsP outb]]
+
+draw_tracks
+
+# ---------------------------------------------------------------
+# Substrate ring around the block, tied to vss
+set blockRight [expr {max($refRight, $biasCapX + 2.93) + 1.5}]
+set blockTop [expr {$topRail + 1.5}]
+foreach {x1 y1 x2 y2} [list 0 0 $blockRight 0.6 0 [expr {$blockTop - 0.6}] $blockRight $blockTop \
+        0 0 0.6 $blockTop [expr {$blockRight - 0.6}] 0 $blockRight $blockTop] {
+    rect mvpsubdiff $x1 $y1 $x2 $y2
+}
+rect mvpsubdiffcont 0.6 0.215 [expr {$blockRight - 0.6}] 0.385
+rect mvpsubdiffcont 0.6 [expr {$blockTop - 0.385}] [expr {$blockRight - 0.6}] [expr {$blockTop - 0.215}]
+rect mvpsubdiffcont 0.215 0.6 0.385 [expr {$blockTop - 0.6}]
+rect mvpsubdiffcont [expr {$blockRight - 0.385}] 0.6 [expr {$blockRight - 0.215}] [expr {$blockTop - 0.6}]
+rect locali 0.215 0.215 [expr {$blockRight - 0.215}] 0.385
+rect locali 0.215 [expr {$blockTop - 0.385}] [expr {$blockRight - 0.215}] [expr {$blockTop - 0.215}]
+rect locali 0.215 0.215 0.385 [expr {$blockTop - 0.215}]
+rect locali [expr {$blockRight - 0.385}] 0.215 [expr {$blockRight - 0.215}] [expr {$blockTop - 0.215}]
+rect mcon 0.6 0.215 [expr {$blockRight - 0.6}] 0.385
+rect metal1 0.1 0.1 [expr {$blockRight - 0.1}] 0.5
+via1 [expr {$trunkX + 5 * $trunkStep}] 0.3
+vwire [expr {$trunkX + 5 * $trunkStep}] 0.3 2.0 0.3
+
+# ---------------------------------------------------------------
+# Ports and probed nets
+pin coil metal2 [expr {$trunkX + 7 * $trunkStep}] 1.8
+pin ref metal2 [expr {$trunkX + 8 * $trunkStep}] 1.8
+pin out metal2 [expr {$rightX + 1.8}] 20.0
+pin outb metal2 [expr {$rightX + 2.7}] 20.0
+pin rail_3v6 metal2 [expr {$trunkX + 6 * $trunkStep}] 45.0
+pin vss metal2 [expr {$trunkX + 5 * $trunkStep}] 20.0
+pin bias metal2 $biasX 20.0
+pin tail_gate metal2 $trunkX 20.0
+
+set index 1
+foreach port {coil ref out outb rail_3v6 vss} {
+    select clear
+    findlabel $port
+    port make $index
+    incr index
+}
+
+# Write the cell
+select top cell
+drc on
+drc check
+drc catchup
+puts "comparator: [drc list count total] Magic DRC errors"
+puts [drc listall why]
+save comparator
+gds write comparator.gds
+puts "comparator: wrote comparator.gds"
+quit -noprompt
