@@ -4,7 +4,7 @@ BUILD := build
 RTL := rtl/clock_gate.sv rtl/electrode_stepper.sv rtl/rail_reader.sv rtl/rail_service.sv rtl/sequencer.sv
 VENV := $(BUILD)/venv
 
-.PHONY: all rtl power layout venv test pulse clean print-rtl
+.PHONY: all rtl power layout layout-png venv test pulse clean print-rtl
 
 all: rtl power layout
 
@@ -30,6 +30,12 @@ layout: $(LAYOUT_CELLS:%=$(BUILD)/layout/%.gds)
 $(BUILD)/layout/%.gds: layout/%.tcl
 	@mkdir -p $(dir $@)
 	cd $(dir $@) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null
+
+# Picture of the drawn comparator for the documents
+PYTHON_EXE ?= python3
+
+layout-png: $(BUILD)/layout/comparator.gds
+	$(PYTHON_EXE) scripts/layout_png.py $< doc/comparator_layout.png
 
 # Python for the project's own tests
 venv: $(VENV)/bin/python
