@@ -1,8 +1,10 @@
 # Predictive rail comparator layout
 
-# Coordinates below are in um on the 5 nm grid; Magic takes internal units of 5 nm.
+# Work in um on the 5 nm grid, which is Magic's internal unit
 snap internal
 drc off
+
+# Start from an empty cell, because load would read the last run's comparator.mag and draw over it
 file delete -force comparator.mag
 load comparator
 box values 0 0 0 0
@@ -16,7 +18,7 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# Device cells from the kit's generators, each parameter set made once
+# Make each device cell once from the kit's generators and place it by its origin
 array set cells {}
 proc device {instance generator params x y} {
     global cells
@@ -30,7 +32,7 @@ proc device {instance generator params x y} {
     identify $instance
 }
 
-# Contacts
+# Paint contacts with their metal enclosures
 proc mcon {x y} {
     rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
     rect metal1 [expr {$x - 0.145}] [expr {$y - 0.115}] [expr {$x + 0.145}] [expr {$y + 0.115}]
@@ -54,7 +56,7 @@ proc via3 {x y} {
     rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
 }
 
-# Channel routing: metal2 runs vertically, metal3 horizontally
+# Route channels with metal2 running vertically and metal3 horizontally
 array set tracks {}
 proc vwire {x y1 y2 {width 0.2}} {
     set half [expr {$width / 2.0}]
@@ -83,7 +85,7 @@ proc draw_tracks {} {
     }
 }
 
-# Trunk: a metal2 spine joining the net's tracks at the given heights
+# Join a net's tracks at the given heights with a metal2 trunk
 proc trunk {net x heights {y1 {}} {y2 {}}} {
     set ys $heights
     if {$y1 ne {}} {lappend ys $y1}
@@ -100,7 +102,7 @@ proc pin {net layer x y} {
     label $net c $layer
 }
 
-# MOS terminals of a generator cell centred at (x, y)
+# Give the terminal offsets of a generator MOS cell centred on its origin
 # Source and drain strips sit l/2 + 0.145 either side, the gate contacts above and below.
 proc mos_geometry {type w l} {
     if {$type eq "p"} {
@@ -141,8 +143,7 @@ proc bridge {xleft xright y} {
     rect locali $xleft [expr {$y - 0.15}] $xright [expr {$y + 0.15}]
 }
 
-# ---------------------------------------------------------------
-# Rows and channels
+# Set the rows and the channels' track heights
 # NMOS stubs drop to the channel below their row, PMOS stubs rise to the one above.
 set rowN 16.0
 set rowP 26.8
@@ -150,7 +151,7 @@ set levelsN {vss 2 tail_n 3 tail_gate 4 bias 5 coil_div 6 amp 7 ref_div 8 amp_b 
 set levelsP {rail_3v6 32 tail_p 33 tail_gate 34 coil_div 35 bias 36 ref_div 37 amp 38 amp_b 39 out 40 outb 41}
 
 # Place the input pairs common-centroid, dummy A B B A dummy
-# A is the coil input and B the reference input; mirrored units keep the centroids together.
+# A is the coil input and B the reference input. Mirrored units keep the centroids together.
 set unit 5.02
 set pairCentre 34.0
 set pairX {}
@@ -174,13 +175,13 @@ foreach x $pairX role $roles side $sides k {0 1 2 3 4 5} {
     set sx [expr {$x + $side * [dict get $gN strip]}]
     set dx [expr {$x - $side * [dict get $gN strip]}]
 
-    # NMOS unit, w=5 l=2.5; two in parallel make the 10/2.5 device
+    # Place an NMOS unit, two of which in parallel make the 10/2.5 device
     device xn_${role}_$suffix sky130_fd_pr__nfet_g5v0d10v5 {w 5 l 2.5} $x $rowN
     tap tail_n $sx $rowN [dict get $levelsN tail_n]
     tap $drain $dx $rowN [dict get $levelsN $drain]
     tap $gateNet $x [expr {$rowN - [dict get $gN gate]}] [dict get $levelsN $gateNet]
 
-    # PMOS unit in the tail_p well, source tied to the well
+    # Place a PMOS unit in the tail_p well with its source tied to the well
     device xp_${role}_$suffix sky130_fd_pr__pfet_g5v0d10v5 {w 5 l 2.5} $x $rowP
     tie_strip p 5 2.5 $x $rowP $side
     tap $drain $dx $rowP [dict get $levelsP $drain]
@@ -190,7 +191,7 @@ foreach x $pairX role $roles side $sides k {0 1 2 3 4 5} {
     }
 }
 
-# Bridge the pair rings: NMOS to vss, PMOS to tail_p
+# Bridge the pair rings, NMOS to vss and PMOS to tail_p
 set ringHalf [dict get [mos_geometry n 5 2.5] ringx]
 for {set k 0} {$k < 5} {incr k} {
     set left [expr {[lindex $pairX $k] + $ringHalf}]
@@ -199,8 +200,7 @@ for {set k 0} {$k < 5} {incr k} {
     bridge $left $right $rowP
 }
 
-# Tails, left of the pairs
-# xn_tail w=1 l=2 and xp_tail w=2 l=2, each source tied to its ring
+# Place the tails left of the pairs, each source tied to its ring
 set xnTail [expr {[lindex $pairX 0] - 2.21 - 0.6 - 1.96}]
 device xn_tail sky130_fd_pr__nfet_g5v0d10v5 {w 1 l 2} $xnTail $rowN
 tie_strip n 1 2 $xnTail $rowN -1
@@ -217,7 +217,7 @@ tap rail_3v6 [expr {$xpTail - 1.145}] $rowP [dict get $levelsP rail_3v6]
 tap tail_p [expr {$xpTail + 1.145}] $rowP [dict get $levelsP tail_p]
 tap tail_gate $xpTail [expr {$rowP + [dict get [mos_geometry p 2 2] gate]}] [dict get $levelsP tail_gate]
 
-# Output inverters, right of the pairs
+# Place the output inverters right of the pairs
 # Each gate contact sits 0.05 um off centre, toward the tied source, to clear the drain stub.
 set invN {xn_inv1 1 1 amp amp_b xn_inv2 2 0.5 amp_b out xn_inv3 2 0.5 out outb}
 set invP {xp_inv1 2 1 amp amp_b xp_inv2 4 0.5 amp_b out xp_inv3 4 0.5 out outb}
@@ -262,8 +262,7 @@ foreach {name w l gateNet drainNet} $invP {
 }
 set rightP $x
 
-# ---------------------------------------------------------------
-# Divider arrays
+# Draw the divider arrays
 # Each string is a chain of equal units, interleaved about the centre unit with a dummy at
 # either end. Links alternate between the top and bottom ends of the units.
 set pitch 1.17
@@ -271,7 +270,7 @@ set ringBottom 52.0
 set levelsB {link_a 51 link_b 50 link_c 49 vss 48 coil 47 coil_div 46 ref 45 ref_div 44 lead 43}
 set pattern ABCABCABCABABCABCABBBACBACBABACBACBACBA
 
-# Draw one array; strings maps a pattern letter to its ends {first-end-net last-end-net flipped}
+# Draw one array, where strings maps a pattern letter to {first-net last-net flipped}
 # A flipped string starts with a top link, so both its ends lie at the bottom.
 proc res_array {name length x0 pattern strings dummies} {
     global pitch ringBottom levelsB
@@ -287,7 +286,7 @@ proc res_array {name length x0 pattern strings dummies} {
     set topLevels [dict create link_a [expr {$ringTop + 1}] link_b [expr {$ringTop + 2}] \
         link_c [expr {$ringTop + 3}] rail_3v6 [expr {$ringTop + 4}]]
 
-    # Positions of each string's units
+    # Collect each string's unit positions
     array set slots {}
     for {set k 0} {$k < [string length $pattern]} {incr k} {
         lappend slots([string index $pattern $k]) [expr {$xc + ($k + $dummies - ($nx - 1) / 2.0) * $pitch}]
@@ -314,7 +313,7 @@ proc res_array {name length x0 pattern strings dummies} {
             }
         }
 
-        # String ends
+        # Join the string's ends to their nets
         foreach net [list $firstNet $lastNet] x [list [lindex $xs 0] [lindex $xs end]] end {first last} {
             if {$end eq "first"} {
                 set atBottom $flipped
@@ -329,7 +328,7 @@ proc res_array {name length x0 pattern strings dummies} {
         }
     }
 
-    # Dummies and ring to vss; the left dummy drops to the vss track
+    # Tie the dummies and the ring to vss through the left dummy
     set ringLeft [expr {$xc - $half - 0.325}]
     set ringRight [expr {$xc + $half + 0.325}]
     if {$dummies} {
@@ -349,23 +348,23 @@ proc res_array {name length x0 pattern strings dummies} {
     return [list [expr {$xc + $half + 0.41}] [dict get $topLevels rail_3v6]]
 }
 
-# Coil divider: 66 um units, 14:15:10 for xr_coil_in, xr_coil_up, xr_coil_dn
+# Draw the coil divider, 66 um units, 14:15:10 for xr_coil_in, xr_coil_up, xr_coil_dn
 set arrayLeft 12.0
 lassign [res_array xr_coil 66 $arrayLeft $pattern \
     {A {coil coil_div 1} B {rail_3v6 coil_div 0} C {coil_div vss 1}} 1] coilRight coilRail
 
-# Phase-lead resistor: four 79.25 um units make l=317
+# Draw the phase-lead resistor, four 79.25 um units for l=317
 lassign [res_array xr_lead 79.25 [expr {$coilRight + 2.0}] AAAA {A {coil lead 1}} 0] leadRight leadRail
 
-# Reference divider: 120 um units, same ratios
+# Draw the reference divider, 120 um units in the same ratios
 lassign [res_array xr_ref 120 [expr {$leadRight + 2.0}] $pattern \
     {A {ref ref_div 1} B {rail_3v6 ref_div 0} C {ref_div vss 1}} 1] refRight refRail
 
-# ---------------------------------------------------------------
-# Capacitors and strap, right of the transistor rows
+# Place the capacitors right of the transistor rows
 set capX [expr {max($rightN, $rightP) + 6.0}]
 
-# Take a top plate out on metal4 to a via stack; the stack keeps 2 um from the MIM layer (capm.11).
+# Take a top plate out on metal4 to a via stack
+# The stack's metal3 keeps 2 um from the MIM layer, because capm.11 asks 1.34 um from unrelated metal3.
 proc stack {x yplate y} {
     rect metal4 [expr {$x - 0.3}] [expr {min($yplate, $y) - 0.3}] [expr {$x + 0.3}] [expr {max($yplate, $y) + 0.3}]
     rect metal3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
@@ -373,7 +372,7 @@ proc stack {x yplate y} {
     via2 $x $y
 }
 
-# xc_lead 12 x 11.8 um: top plate to lead, bottom plate to coil_div
+# Connect xc_lead, top plate to lead and bottom plate to coil_div
 set leadCapX [expr {$capX + 6.93}]
 set leadCapY 21.6
 device xc_lead sky130_fd_pr__cap_mim_m3_1 {w 12 l 11.8} $leadCapX $leadCapY
@@ -387,7 +386,7 @@ via2 $xLeadBottom [expr {$leadCapY + 5.0}]
 vwire $xLeadBottom [expr {$leadCapY + 5.0}] [dict get $levelsP coil_div] 0.3
 attach coil_div $xLeadBottom [dict get $levelsP coil_div]
 
-# xc_bias 4 x 4 um: top plate to bias, bottom plate to vss
+# Connect xc_bias, top plate to bias and bottom plate to vss
 set biasCapX [expr {$leadCapX + 6.93 + 2.0 + 2.93}]
 set biasCapY 21.6
 device xc_bias sky130_fd_pr__cap_mim_m3_1 {w 4 l 4} $biasCapX $biasCapY
@@ -401,9 +400,8 @@ via2 $xBiasBottom $biasCapY
 vwire $xBiasBottom $biasCapY [dict get $levelsN vss] 0.3
 attach vss $xBiasBottom [dict get $levelsN vss]
 
-# ---------------------------------------------------------------
-# Trunks
-# Left of the rows, joining the channels and the arrays; rstrap sits between tail_gate and bias.
+# Run the trunks left of the rows, joining the channels and the arrays
+# rstrap sits between the tail_gate and bias trunks, so each end reaches its own trunk.
 set trunkX 2.0
 set trunkStep 0.9
 set topRail [expr {max($coilRail, $refRail)}]
@@ -418,7 +416,7 @@ trunk rail_3v6 [expr {$trunkX + 6 * $trunkStep}] [list [dict get $levelsP rail_3
 trunk coil [expr {$trunkX + 7 * $trunkStep}] [list [dict get $levelsB coil]] 1.5
 trunk ref [expr {$trunkX + 8 * $trunkStep}] [list [dict get $levelsB ref]] 1.5
 
-# rstrap, the metal-1 strap from bias to the tail gates, w=0.5 l=5
+# Place rstrap, the metal-1 strap from bias to the tail gates
 set strapY 21.0
 device rstrap sky130_fd_pr__res_generic_m1 {w 0.5 l 5} $strapX $strapY
 via1 $strapX [expr {$strapY + 2.64}]
@@ -426,7 +424,7 @@ rect metal2 $trunkX [expr {$strapY + 2.51}] $strapX [expr {$strapY + 2.77}]
 via1 $strapX [expr {$strapY - 2.64}]
 rect metal2 $strapX [expr {$strapY - 2.77}] $biasX [expr {$strapY - 2.51}]
 
-# Right of the rows for the inverter nets
+# Run the inverter nets' trunks right of the rows
 set rightX [expr {max($rightN, $rightP) + 1.0}]
 trunk amp $rightX [list [dict get $levelsN amp] [dict get $levelsP amp]]
 trunk amp_b [expr {$rightX + 0.9}] [list [dict get $levelsN amp_b] [dict get $levelsP amp_b]]
@@ -435,8 +433,7 @@ trunk outb [expr {$rightX + 2.7}] [list [dict get $levelsN outb] [dict get $leve
 
 draw_tracks
 
-# ---------------------------------------------------------------
-# Substrate ring around the block, tied to vss
+# Draw the substrate ring around the block and tie it to vss
 set blockRight [expr {max($refRight, $biasCapX + 2.93) + 1.5}]
 set blockTop [expr {$topRail + 1.5}]
 foreach {x1 y1 x2 y2} [list 0 0 $blockRight 0.6 0 [expr {$blockTop - 0.6}] $blockRight $blockTop \
@@ -456,8 +453,7 @@ rect metal1 0.1 0.1 [expr {$blockRight - 0.1}] 0.5
 via1 [expr {$trunkX + 5 * $trunkStep}] 0.3
 vwire [expr {$trunkX + 5 * $trunkStep}] 0.3 2.0 0.3
 
-# ---------------------------------------------------------------
-# Ports and probed nets
+# Label the ports and the nets that the loop bench probes
 pin coil metal2 [expr {$trunkX + 7 * $trunkStep}] 1.8
 pin ref metal2 [expr {$trunkX + 8 * $trunkStep}] 1.8
 pin out metal2 [expr {$rightX + 1.8}] 20.0

@@ -314,3 +314,33 @@ no measurements, read rail_1v8 at most 1.871 V over the whole 3 ms (71 mV), with
 capacitor: the 1.97 V overfill is an event that the run meets or misses with small numerical changes, so
 regulate at tt is marginal rather than failed in every run. Which service sequence lets rail_1v8 take
 about 100 nC more than its bleeds remove is not found yet.
+
+## Comparator ports labelled off their metal
+The first extraction of the drawn comparator found port coil without two resistor ends and port ref
+without one. Their labels sat 1 um below trunks that stopped at the divider tracks, so each label named
+a floating point. The coil and ref trunks now run down to the foot of the block, where the labels sit on
+them.
+
+## MIM top-plate via stacks too close to the capacitor
+Magic's rules flagged the metal3 pads of the via stacks that take xc_lead's and xc_bias's top plates
+down to metal2: they stood 1.3 um from the MIM layer, against 1.34 um to unrelated metal3 (capm.11), and
+each pad was under the 0.24 um^2 minimum area. The stacks now stand 2 um from the MIM layer with
+0.6 um square pads. The corners of the substrate ring also lacked local interconnect past their tap
+contacts (li.5), so the ring's contacts now stop short of the corners.
+
+## Layout script drew over its last result
+Run a second time in build/layout, the Magic script loaded the comparator.mag of the previous run and
+painted over it, so a moved wire left its old copy behind. The script now deletes comparator.mag before
+it starts.
+
+## Loop bench could not open the extracted strap
+comparator_loop opened the self-bias loop with `alter r.xcomparator.rstrap`, which fails on the
+extracted netlist because signoff renumbers its devices (the strap is R5 there). The bench now opens
+the strap through the sheet resistance of its model, sky130_fd_pr__res_generic_m1, which only the strap
+uses in that bench, and restores the kit's value after each rail level. On the schematic at tt the
+margins matched the old bench to the printed digits (61.72 deg worst).
+
+## Drawn comparator held to the schematic by its load
+With the switch driver listed as a cell without a layout, signoff judged comparator_loop on the
+schematic ("switch_driver has no layout yet") and failed the row. The comparator's configuration now
+lists the comparator alone, and the two drivers that load it come from the deck's own include.
