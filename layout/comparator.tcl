@@ -147,8 +147,23 @@ proc bridge {xleft xright y} {
 # NMOS stubs drop to the channel below their row, PMOS stubs rise to the one above.
 set rowN 16.0
 set rowP 26.8
-set levelsN {vss 2 tail_n 3 tail_gate 4 bias 5 coil_div 6 amp 7 ref_div 8 amp_b 9 out 10 outb 11}
-set levelsP {rail_3v6 32 tail_p 33 tail_gate 34 coil_div 35 bias 36 ref_div 37 amp 38 amp_b 39 out 40 outb 41}
+# The two divider nodes keep a quiet track between them.
+set levelsN {outb 2 out 3 amp_b 4 tail_n 5 coil_div 6 bias 7 ref_div 8 tail_gate 9 vss 10}
+set levelsP {rail_3v6 33 ref_div 34 bias 35 coil_div 36 tail_gate 37 tail_p 38 amp_b 39 out 40 outb 41}
+
+# amp, the amplifier's high-impedance output, runs alone between the rows, because each
+# femtofarad on it delayed turn-on at rail_1v2 by about 0.8 ns.
+set ampY 21.2
+
+# Give a drain or gate its track, amp between the rows and the rest in the row's channel
+proc row_tap {net x y levels} {
+    global ampY
+    if {$net eq "amp"} {
+        tap amp $x $y $ampY
+    } else {
+        tap $net $x $y [dict get $levels $net]
+    }
+}
 
 # Place the input pairs common-centroid, dummy A B B A dummy
 # A is the coil input and B the reference input. Mirrored units keep the centroids together.
@@ -178,13 +193,13 @@ foreach x $pairX role $roles side $sides k {0 1 2 3 4 5} {
     # Place an NMOS unit, two of which in parallel make the 10/2.5 device
     device xn_${role}_$suffix sky130_fd_pr__nfet_g5v0d10v5 {w 5 l 2.5} $x $rowN
     tap tail_n $sx $rowN [dict get $levelsN tail_n]
-    tap $drain $dx $rowN [dict get $levelsN $drain]
+    row_tap $drain $dx $rowN $levelsN
     tap $gateNet $x [expr {$rowN - [dict get $gN gate]}] [dict get $levelsN $gateNet]
 
     # Place a PMOS unit in the tail_p well with its source tied to the well
     device xp_${role}_$suffix sky130_fd_pr__pfet_g5v0d10v5 {w 5 l 2.5} $x $rowP
     tie_strip p 5 2.5 $x $rowP $side
-    tap $drain $dx $rowP [dict get $levelsP $drain]
+    row_tap $drain $dx $rowP $levelsP
     tap $gateNet $x [expr {$rowP + [dict get $gP gate]}] [dict get $levelsP $gateNet]
     if {$k == 1} {
         tap tail_p $sx $rowP [dict get $levelsP tail_p]
@@ -231,7 +246,11 @@ foreach {name w l gateNet drainNet} $invN {
     device $name sky130_fd_pr__nfet_g5v0d10v5 [list w $w l $l] $x $rowN
     tie_strip n $w $l $x $rowN -1
     tap $drainNet [expr {$x + [dict get $g strip]}] $rowN [dict get $levelsN $drainNet]
-    tap $gateNet [expr {$x - 0.05}] [expr {$rowN - [dict get $g gate]}] [dict get $levelsN $gateNet]
+    set gateY [expr {$rowN - [dict get $g gate]}]
+    if {$gateNet eq "amp"} {
+        set gateY [expr {$rowN + [dict get $g gate]}]
+    }
+    row_tap $gateNet [expr {$x - 0.05}] $gateY $levelsN
     bridge [expr {$previous - 0.145}] [expr {$x - [dict get $g ringx]}] $rowN
     if {$name eq "xn_inv1"} {
         tap vss [expr {$x - [dict get $g strip]}] $rowN [dict get $levelsN vss]
@@ -251,7 +270,11 @@ foreach {name w l gateNet drainNet} $invP {
     device $name sky130_fd_pr__pfet_g5v0d10v5 [list w $w l $l] $x $rowP
     tie_strip p $w $l $x $rowP -1
     tap $drainNet [expr {$x + [dict get $g strip]}] $rowP [dict get $levelsP $drainNet]
-    tap $gateNet [expr {$x - 0.05}] [expr {$rowP + [dict get $g gate]}] [dict get $levelsP $gateNet]
+    set gateY [expr {$rowP + [dict get $g gate]}]
+    if {$gateNet eq "amp"} {
+        set gateY [expr {$rowP - [dict get $g gate]}]
+    }
+    row_tap $gateNet [expr {$x - 0.05}] $gateY $levelsP
     if {$first} {
         tap rail_3v6 [expr {$x - [dict get $g strip]}] $rowP [dict get $levelsP rail_3v6]
         set first 0
@@ -426,10 +449,9 @@ rect metal2 $strapX [expr {$strapY - 2.77}] $biasX [expr {$strapY - 2.51}]
 
 # Run the inverter nets' trunks right of the rows
 set rightX [expr {max($rightN, $rightP) + 1.0}]
-trunk amp $rightX [list [dict get $levelsN amp] [dict get $levelsP amp]]
-trunk amp_b [expr {$rightX + 0.9}] [list [dict get $levelsN amp_b] [dict get $levelsP amp_b]]
-trunk out [expr {$rightX + 1.8}] [list [dict get $levelsN out] [dict get $levelsP out]]
-trunk outb [expr {$rightX + 2.7}] [list [dict get $levelsN outb] [dict get $levelsP outb]]
+trunk amp_b $rightX [list [dict get $levelsN amp_b] [dict get $levelsP amp_b]]
+trunk out [expr {$rightX + 0.9}] [list [dict get $levelsN out] [dict get $levelsP out]]
+trunk outb [expr {$rightX + 1.8}] [list [dict get $levelsN outb] [dict get $levelsP outb]]
 
 draw_tracks
 
@@ -456,8 +478,8 @@ vwire [expr {$trunkX + 5 * $trunkStep}] 0.3 2.0 0.3
 # Label the ports and the nets that the loop bench probes
 pin coil metal2 [expr {$trunkX + 7 * $trunkStep}] 1.8
 pin ref metal2 [expr {$trunkX + 8 * $trunkStep}] 1.8
-pin out metal2 [expr {$rightX + 1.8}] 20.0
-pin outb metal2 [expr {$rightX + 2.7}] 20.0
+pin out metal2 [expr {$rightX + 0.9}] 20.0
+pin outb metal2 [expr {$rightX + 1.8}] 20.0
 pin rail_3v6 metal2 [expr {$trunkX + 6 * $trunkStep}] 45.0
 pin vss metal2 [expr {$trunkX + 5 * $trunkStep}] 20.0
 pin bias metal2 $biasX 20.0

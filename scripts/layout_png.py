@@ -2,7 +2,9 @@
 # Layout picture from the GDS
 # Writes doc/comparator_layout.png from build/layout/comparator.gds with the PDK's KLayout layer colours.
 import os
+import struct
 import sys
+import zlib
 
 import klayout.lay as lay
 
@@ -28,4 +30,13 @@ view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
 view.save_image(png, 520, 800)
+
+# Name the script in the PNG's own text chunk, right after the header
+note = b"Comment\0Made by scripts/layout_png.py from build/layout/comparator.gds"
+chunk = struct.pack(">I", len(note)) + b"tEXt" + note + struct.pack(">I", zlib.crc32(b"tEXt" + note))
+with open(png, "rb") as image:
+    data = image.read()
+header_end = 8 + 25
+with open(png, "wb") as image:
+    image.write(data[:header_end] + chunk + data[header_end:])
 print(f"layout_png: wrote {png}, {os.path.getsize(png)} bytes")
