@@ -347,12 +347,12 @@ lists the comparator alone, and the two drivers that load it come from the deck'
 
 ## Drawn comparator slow at turn-on
 With the first routing, turn_on at tt on the drawn comparator (schematic drivers) read 37.87 ns at
-rail_0v6, against 21.51 ns on the schematic, and rail_1v2 to rail_2v4 turned on 15 to 29 ns later.
+rail_0v6, against 21.51 ns on the schematic, and rail_1v2 to rail_2v4 turned on 24 to 29 ns later.
 Runs with chosen nets' wiring removed from the extracted netlist put most of it on amp, the
 amplifier's high-impedance output: 21.6 fF of wiring, 4.1 fF of it to amp_b, which inv1 multiplies.
 Without amp's wiring rail_0v6 read 28.05 ns and rail_1v2 -0.09 ns. amp now runs alone on one track
 between the NMOS and PMOS rows, with stubs of a few um (9.8 fF), and the two divider nodes no longer
-share a track edge. turn_on at tt then read 32.22 ns at rail_0v6 and 4 to 15 ns at the other rails.
+share a track edge. turn_on at tt then read 32.22 ns at rail_0v6 and 4 to 23 ns at the other rails.
 The rest is spread over coil_div (62 fF, 13 fF of it to lead beside xc_lead), the tail_p well (29 fF to
 the substrate), bias and the output inverters, none of which alone moved the worst rail by more than
 4 ns.
