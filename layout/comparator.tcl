@@ -86,10 +86,9 @@ proc draw_tracks {} {
 }
 
 # Join a net's tracks at the given heights with a metal2 trunk
-proc trunk {net x heights {y1 {}} {y2 {}}} {
+proc trunk {net x heights {foot {}}} {
     set ys $heights
-    if {$y1 ne {}} {lappend ys $y1}
-    if {$y2 ne {}} {lappend ys $y2}
+    if {$foot ne {}} {lappend ys $foot}
     set ys [lsort -real $ys]
     vwire $x [expr {[lindex $ys 0] - 0.2}] [expr {[lindex $ys end] + 0.2}] 0.3
     foreach y $heights {
@@ -97,6 +96,7 @@ proc trunk {net x heights {y1 {}} {y2 {}}} {
     }
 }
 
+# Label a port or probed net on its metal
 proc pin {net layer x y} {
     box values [grid [expr {$x - 0.1}]] [grid [expr {$y - 0.1}]] [grid [expr {$x + 0.1}]] [grid [expr {$y + 0.1}]]
     label $net c $layer
@@ -377,7 +377,7 @@ lassign [res_array xr_coil 66 $arrayLeft $pattern \
     {A {coil coil_div 1} B {rail_3v6 coil_div 0} C {coil_div vss 1}} 1] coilRight coilRail
 
 # Draw the phase-lead resistor, four 79.25 um units for l=317
-lassign [res_array xr_lead 79.25 [expr {$coilRight + 2.0}] AAAA {A {coil lead 1}} 0] leadRight leadRail
+lassign [res_array xr_lead 79.25 [expr {$coilRight + 2.0}] AAAA {A {coil lead 1}} 0] leadRight
 
 # Draw the reference divider, 120 um units in the same ratios
 lassign [res_array xr_ref 120 [expr {$leadRight + 2.0}] $pattern \
