@@ -22,7 +22,7 @@ $(BUILD)/power/sequencer_idle_uw.txt: $(RTL) scripts/sequencer_power.sh scripts/
 	scripts/sequencer_power.sh
 
 # Drawn cells, from their Magic scripts
-LAYOUT_CELLS := switch_driver switch_driver_0v6
+LAYOUT_CELLS := comparator switch_driver switch_driver_0v6
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: $(LAYOUT_CELLS:%=$(BUILD)/layout/%.gds)
@@ -35,7 +35,7 @@ $(BUILD)/layout/%.gds: layout/%.tcl
 	cd $(dir $@) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null
 
 # Pictures of the drawn cells for the documents, from KLayout's Python
-LAYOUT_PNGS := switch_driver
+LAYOUT_PNGS := comparator switch_driver
 PYTHON_EXE ?= python3
 
 layout-png: $(LAYOUT_PNGS:%=doc/%_layout.png)

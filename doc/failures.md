@@ -327,3 +327,45 @@ the gate bars. The devices were generated with the bottom gate contacts left out
 kit's MOS generator then widens the ring on that side and moves the device off the ring's centre by
 half of that, so the stripes and pads sat about 0.07 um from where the script put the bar. Every device
 now keeps both rows of gate contacts and stays centred in its ring, and only the top row is wired.
+
+## Comparator ports labelled off their metal
+The first extraction of the drawn comparator found port coil without two resistor ends and port ref
+without one. Their labels sat 1 um below trunks that stopped at the divider tracks, so each label named
+a floating point. The coil and ref trunks now run down to the foot of the block, where the labels sit on
+them.
+
+## MIM top-plate via stacks too close to the capacitor
+Magic's rules flagged the metal3 pads of the via stacks that take xc_lead's and xc_bias's top plates
+down to metal2: they stood 1.3 um from the MIM layer, against 1.34 um to unrelated metal3 (capm.11), and
+each pad was under the 0.24 um^2 minimum area. The stacks now stand 2 um from the MIM layer with
+0.6 um square pads. The corners of the substrate ring also lacked local interconnect past their tap
+contacts (li.5), so the ring's contacts now stop short of the corners.
+
+## Layout script drew over its last result
+Run a second time in build/layout, the Magic script loaded the comparator.mag of the previous run and
+painted over it, so a moved wire left its old copy behind. The script now deletes comparator.mag before
+it starts.
+
+## Loop bench could not open the extracted strap
+comparator_loop opened the self-bias loop with `alter r.xcomparator.rstrap`, which fails on the
+extracted netlist because signoff renumbers its devices (the strap is R5 there). The bench now opens
+the strap through the sheet resistance of its model, sky130_fd_pr__res_generic_m1, which only the strap
+uses in that bench, and restores the kit's value after each rail level. On the schematic at tt the
+margins matched the old bench to the printed digits (61.72 deg worst).
+
+## Drawn comparator held to the schematic by its load
+With the switch driver listed as a cell without a layout, signoff judged comparator_loop on the
+schematic ("switch_driver has no layout yet") and failed the row. The comparator's configuration now
+lists the comparator alone, and the two drivers that load it come from the deck's own include.
+
+## Drawn comparator slow at turn-on
+With the first routing, turn_on at tt on the drawn comparator (schematic drivers) read 37.87 ns at
+rail_0v6, against 21.51 ns on the schematic, and rail_1v2 to rail_2v4 turned on 24 to 29 ns later.
+Runs with chosen nets' wiring removed from the extracted netlist put most of it on amp, the
+amplifier's high-impedance output: 21.6 fF of wiring, 4.1 fF of it to amp_b, which inv1 multiplies.
+Without amp's wiring rail_0v6 read 28.05 ns and rail_1v2 -0.09 ns. amp now runs alone on one track
+between the NMOS and PMOS rows, with stubs of a few um (9.8 fF), and the two divider nodes no longer
+share a track edge. turn_on at tt then read 32.22 ns at rail_0v6 and 4 to 23 ns at the other rails.
+The rest is spread over coil_div (62 fF, 13 fF of it to lead beside xc_lead), the tail_p well (29 fF to
+the substrate), bias and the output inverters, none of which alone moved the worst rail by more than
+4 ns.
