@@ -369,3 +369,18 @@ share a track edge. turn_on at tt then read 32.22 ns at rail_0v6 and 4 to 23 ns 
 The rest is spread over coil_div (62 fF, 13 fF of it to lead beside xc_lead), the tail_p well (29 fF to
 the substrate), bias and the output inverters, none of which alone moved the worst rail by more than
 4 ns.
+
+## Return rail overfill traced to one switch close
+The regulate run at tt that reads 171.8 mV was repeated under `signoff sim` with the sequencer's state
+dumped from the co-simulator, which leaves the analog solution unchanged (171.782 mV again). rail_1v8
+does not creep up: it jumps from 1.871 V to 1.965 V within 1 us at 2171.4 us, about 94 nC in one event.
+The sequencer had armed a bleed of rail_1v8 at 2170.95 us, 0.29 us after it saw the rising crossing, and
+the rail's switch closed about 0.4 us later with the coil near 3.9 V, so the tuning capacitor and the
+tank current went into the rail. The comparator's output, as the sequencer sees it through its level
+shifter, stayed high from the rising crossing (2170.66 us) to the falling one (2173.10 us), and dir,
+sel and arm did not change. The driver's latch was therefore set by a pulse on out or outb too short
+to reach the sequencer, or inside the driver. The same netlist run with 24 more nodes saved took a
+different numerical path and held rail_1v8 under 1.871 V: in its 27 bleeds of rail_1v8 the armed
+driver's latch_b never fell by more than 10 mV before the falling crossing, and out never fell while
+the coil was 0.8 V or more above the reference. The close could not be caught with the nodes saved, so
+its cause is still not mended, and regulate at tt stays in the pending list.
