@@ -105,7 +105,8 @@ pulse runs 1,278 coil cycles. The pulse deck alone, started first, sets CI's wal
 ## Using it
 
 You need the machine's EDA tools on PATH (ngspice 45 with XSPICE and d_cosim, Icarus Verilog with
-libvvp, Yosys with read_slang, OpenSTA) and the SKY130 PDK under `$PDK_ROOT`. The project also needs
+libvvp, Yosys with read_slang, OpenSTA, Magic and KLayout's Python module for the layout pictures) and
+the SKY130 PDK under `$PDK_ROOT`. The project also needs
 `signoff`, the sign-off command installed on the machine; it runs the benches at the corners and
 judges every row of `signoff/kiers.limits.toml`. Its last line is the verdict, and only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is listed in `signoff/pending`.
@@ -115,9 +116,17 @@ judges every row of `signoff/kiers.limits.toml`. Its last line is the verdict, a
 | `make pulse` | Builds the sequencer and runs the main job: one whole biphasic pulse at the typical corner on transistors, printing `energy_ratio_pct` and `phase_charge_uc` |
 | `make test` | Builds everything from source, runs the project's own tests, prints `signoff/pending`, and runs `signoff run` on every configuration in `signoff/` |
 
-`.ci/run` installs what the run needs and calls `make test`. The runs that CI cannot carry (the well
-diodes' charge under the surplus short, start-up with the comparator unbalanced each way, and start-up
-until rail_3v6 is filled through its own switch) are not built yet and stand in `signoff/pending`.
+`.ci/run` installs what the run needs and calls `make test`. The runs that CI cannot carry are make
+targets, each of which writes its record in `doc/`, failures too:
+
+| Command | Record | What it runs |
+|---|---|---|
+| `make layout` | `build/layout/` | Draws the comparator and both switch drivers from their Magic scripts in `layout/` |
+| `make layout-png` | `doc/*_layout.png` | Pictures of the drawn cells, from KLayout's Python (`PYTHON_EXE`) |
+| `make crossings` | `doc/crossings.md` | Each block bench once at four crossings of the ranges (slow and cold, fast and hot at 1.71 V, passives against transistors), about 30 CPU minutes |
+| `make well_charge` | `doc/well_charge.md` | The idle channel for 2 ms at ff with 4.5 and 5.0 V peaks, on a copy whose rail-switch wells return through a 0 V source |
+| `make startup_offsets` | `doc/startup_offsets.md` | Start-up at tt, ss and ff on two copies whose comparator is unbalanced one way and the other |
+| `make startup_long` | `doc/startup_long.md` | Start-up for 5 ms at ss with a 4.0 V peak, until rail_3v6's own switch closes |
 
 ## Layout of the repository
 
@@ -126,7 +135,8 @@ until rail_3v6 is filled through its own switch) are not built yet and stand in 
 | `circuits/` | One block a file, hand-written SPICE; `kiers_rails.sp`, `kiers_stim.sp` and `kiers.sp` are the levels above |
 | `rtl/` | The sequencer in SystemVerilog: tap reading (`rail_reader.sv`), rail service and surplus short (`rail_service.sv`), electrode stepping (`electrode_stepper.sv`), and `sequencer.sv`, the top that d_cosim runs |
 | `benches/` | Plain ngspice decks, one a bench; `channel.inc` is the coil, rails, electrode and commands shared by the whole-channel decks |
-| `signoff/` | The configuration, the locked limits and the pending list |
-| `scripts/` | Power estimate of the sequencer, the quiescent sum, the wrapper that runs a sequencer testbench for signoff, and the test runner |
-| `tests/` | Unit tests of the scripts and the sequencer's Icarus testbenches |
-| `doc/` | Design review table and design failures |
+| `layout/` | Magic Tcl scripts that draw the comparator and the switch drivers |
+| `signoff/` | The configurations (the channel and the two drawn cells), the locked limits and the pending list |
+| `scripts/` | Power estimate of the sequencer, the quiescent sum, the wrapper that runs a sequencer testbench for signoff, the test runner, the runs outside CI and their records, and the layout pictures |
+| `tests/` | Unit tests of the scripts, the sequencer's Icarus testbenches, the decks and patches of the runs outside CI (`tests/cases/`) and the planted faults (`tests/faults/`) |
+| `doc/` | Design review table, design failures, the records of the runs outside CI and the layout pictures |
