@@ -40,8 +40,9 @@ Figures are from the schematic.
      - No rail is picked before rail_3v6's first valid reading. Until rail_3v6 first reads above its
        service tap, every other rail is filled a fixed time after the synchronised fall of phase
        whatever the comparator says. A fill that never fires is timed in the next cycle.
-     - Row startup; the sequencer's directed test (start-up, timed fill, unfired arm). The start-up runs
-       with the comparator unbalanced each way are not built yet (pending item startup_offsets)
+     - Row startup; the sequencer's directed test (start-up, timed fill, unfired arm); ``make
+       startup_offsets`` (``doc/startup_offsets.md``): start-up with about 3 sigma of comparator offset
+       each way met at tt, ss and ff (29.6% at worst)
    * - DR4
      - Counting the on-time after the synchroniser makes the shortest window 325 to 425 ns, which
        overfills the dead band and cycles idle rails between fill and bleed.
@@ -167,8 +168,9 @@ Figures are from the schematic.
      - Minor
      - The coil divider lowered to 131 kOhm and the phase-lead capacitor fed through 150 kOhm; 20 fF on each divider node
        moves turn-on by 2.8 ns at most (was 5.7 ns).
-     - Row turn_on; a scratch copy of the turn_on deck with 20 fF added on each divider node; turn_on on
-       the extracted comparator (pending)
+     - Row turn_on, on the extracted comparator and switch drivers. The extracted wiring moves turn-on by
+       more than the 5 ns aimed at: rail_0v6 reads 32.2 ns at tt against 21.5 ns on the schematic
+       (``doc/failures.md``), and the row's 40 ns is met with both cells drawn (36.4 ns at ff)
    * - DR22
      - coil_rtn swings below ground as a window ends.
      - Minor
