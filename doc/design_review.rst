@@ -62,7 +62,9 @@ Figures are from the schematic.
        cannot remove.
      - Serious
      - A partial surplus short (DR26) with rail_3v6 bled back into its band; guard rings on the wells.
-     - Row regulate at every corner; the well-charge run is not built yet (pending item well_charge)
+     - Row regulate at every corner; ``make well_charge`` (``doc/well_charge.md``): 0.34 nC a cycle into
+       the wells at 5.0 V and 0.41 nC at 4.5 V (ff), against the 0.1 nC aimed at, so the fix is only
+       partly shown (pending item well_charge)
    * - DR7
      - The idle budget left out the sequencer, which d_cosim does not draw from any supply.
      - Serious
@@ -197,7 +199,8 @@ Figures are from the schematic.
      - Serious
      - The shortest short, from the zero crossing to one period after the synchronised fall of phase, in a
        number of cycles in sixteen that steps with rail_3v6's readings.
-     - Row regulate at ff; the well-charge run is not built yet (pending item well_charge)
+     - Row regulate at ff; ``make well_charge``: 110 shorts of 500 to 600 ns in 125 cycles at 5.0 V
+       and ff held rail_3v6 in its band with no lost cycle
    * - DR27
      - The whole-channel decks cost too much at a tolerance that decides correctly.
      - Serious
@@ -231,5 +234,5 @@ Figures are from the schematic.
    * - DR32
      - DR6's 14 nC a cycle at 5.0 V exceeds what the link can deliver.
      - Minor
-     - None needed; the well-charge run is to measure the diodes' charge.
-     - The well-charge run, not built yet (pending item well_charge)
+     - None needed; the well-charge run measures the diodes' charge.
+     - ``make well_charge``: 0.34 nC a cycle at 5.0 V with the short, against 3.3 to 4.3 nC with no sink

@@ -6,6 +6,8 @@ name=${1:?usage: long_run.sh well_charge|startup_offsets|startup_long}
 out=$PWD/build/long_runs/$name
 commit=$(git describe --always --dirty)
 config=tests/cases/long_runs.toml
+drawn=$(grep -o 'build/layout/[a-z0-9_]*\.gds' signoff/kiers.toml | sed 's#build/layout/##; s#\.gds##' | tr '\n' ' ' | sed 's/ $//')
+netlists="Drawn cells simulated from their extracted netlists: ${drawn:-none}; every other block from its schematic."
 rm -rf "$out"
 mkdir -p "$out"
 
@@ -45,9 +47,10 @@ case $name in
 The rail switches' wells are returned to rail_3v6 through a 0 V source in a copy of the tree
 (tests/cases/well_charge.patch), and the whole channel idles for 2 ms with every rail inside its band
 (tests/cases/well_charge.sp) at the ff corner with a 4.5 V and a 5.0 V coil peak. The figures cover the
-last 1 ms: the diodes' charge into the wells a coil cycle, the number of surplus shorts and the shortest
-and longest of them, rail_3v6's range and the coil's peak. Written by \`make well_charge\` on commit
-$commit, schematic.
+last 1 ms: the charge that flows into the wells a coil cycle (the current's positive part, which holds
+the diodes' forward charge and any junction displacement current in that direction), the number of
+surplus shorts and the shortest and longest of them, rail_3v6's range and the coil's peak. Written by \`make well_charge\` on commit
+$commit. $netlists
 TEXT
     python3 scripts/long_runs_report.py "Well diode charge under the surplus short" "$out/about.txt" \
       "ff, 4.5 V peak:$(log_of wells-well_charge-ff-vcoil=4.5):$figures" \
@@ -71,7 +74,7 @@ comparator has one NMOS input 12% wider than its pair (tests/cases/comparator_wi
 comparator_wide_ref.patch), which moves its input offset by about 3 sigma one way and the other;
 comparator_offset gives that offset at tt, referred to the coil at the 1.8 V rail (tests/cases/comparator_offset.sp,
 -1.8 mV without a patch). The start-up row needs every rail at 25% of its target or more 2 ms after release.
-Written by \`make startup_offsets\` on commit $commit, schematic.
+Written by \`make startup_offsets\` on commit $commit. $netlists
 TEXT
     entries=()
     for copy in wide_coil wide_ref; do
@@ -91,8 +94,8 @@ TEXT
     cat > "$out/about.txt" <<TEXT
 Start-up from rail_3v6 at 3.0 V with the other rails empty, run for 5 ms at the ss corner with a 4.0 V coil
 peak (tests/cases/startup_long.sp), to show the time at which rail_3v6's own switch first closes
-(own_fill_s, in seconds) and every rail at the end. Written by \`make startup_long\` on commit $commit,
-schematic.
+(own_fill_s, in seconds) and every rail at the end. Written by \`make startup_long\` on commit $commit.
+$netlists
 TEXT
     python3 scripts/long_runs_report.py "Long start-up at the weakest link" "$out/about.txt" \
       "ss, 4.0 V peak:$(log_of plain-startup_long-ss):own_fill_s,v_0v6,v_1v2,v_1v8,v_2v4,v_3v0,v_3v6" > doc/startup_long.md

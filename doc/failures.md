@@ -384,3 +384,12 @@ different numerical path and held rail_1v8 under 1.871 V: in its 27 bleeds of ra
 driver's latch_b never fell by more than 10 mV before the falling crossing, and out never fell while
 the coil was 0.8 V or more above the reference. The close could not be caught with the nodes saved, so
 its cause is still not mended, and regulate at tt stays in the pending list.
+
+## Well diodes still conduct under the partial short
+`make well_charge` (idle channel at ff, drivers drawn) put 0.34 nC a coil cycle into the rail switches'
+wells at a 5.0 V peak and 0.41 nC at 4.5 V, against the plan's 0.1 nC and the 3.3 to 4.3 nC that the
+diodes carry with no sink. rail_3v6 stayed within 3.618 V to 3.661 V. The short's level follows
+rail_3v6's readings only, and at a 4.5 V peak rail_3v6 stays inside its band, so 23 cycles of 125 were
+shorted and the coil still peaked at 4.45 V, above the diodes' knee at rail_3v6 plus about 0.7 V. The
+short would have to follow the coil's peak as well to bring the diodes under 0.1 nC. Not mended; the
+figure stands in the pending list.

@@ -5,7 +5,7 @@ comparator has one NMOS input 12% wider than its pair (tests/cases/comparator_wi
 comparator_wide_ref.patch), which moves its input offset by about 3 sigma one way and the other;
 comparator_offset gives that offset at tt, referred to the coil at the 1.8 V rail (tests/cases/comparator_offset.sp,
 -1.8 mV without a patch). The start-up row needs every rail at 25% of its target or more 2 ms after release.
-Written by `make startup_offsets` on commit b7dc7d0, schematic.
+Written by `make startup_offsets` on commit b7dc7d0. Drawn cells simulated from their extracted netlists: none; every other block from its schematic.
 
 | Run | Figure | Value |
 |---|---|---|
