@@ -200,7 +200,7 @@ Figures are from the schematic.
      - The shortest short, from the zero crossing to one period after the synchronised fall of phase, in a
        number of cycles in sixteen that steps with rail_3v6's readings.
      - Row regulate at ff; ``make well_charge``: 110 shorts of 500 to 600 ns in 125 cycles at 5.0 V
-       and ff held rail_3v6 in its band with no lost cycle
+       and ff held rail_3v6 between 3.618 V and 3.642 V
    * - DR27
      - The whole-channel decks cost too much at a tolerance that decides correctly.
      - Serious
