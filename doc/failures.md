@@ -393,3 +393,12 @@ rail_3v6's readings only, and at a 4.5 V peak rail_3v6 stays inside its band, so
 shorted and the coil still peaked at 4.45 V, above the diodes' knee at rail_3v6 plus about 0.7 V. The
 short would have to follow the coil's peak as well to bring the diodes under 0.1 nC. Not mended; the
 figure stands in the pending list.
+
+## Extracted drivers double the whole-channel decks' cost
+With the comparator and switch drivers simulated from their extracted netlists, regulate at tt took
+3,515 s of analysis against 1,874 s on the schematic, for about the same number of iterations (741,086
+against 752,890): 4.7 ms an iteration against 2.5 ms. Each extracted driver holds its wide devices as
+46 finger transistors against 21 in the schematic, and the comparator's dividers become 86 resistor
+units, so the six drivers alone add about 150 transistors to the channel's 374. The pulse deck, at
+94 CPU minutes on the schematic, would not finish within CI's time, so the channel's configuration keeps
+the schematic cells and the drawn cells' rows are judged in their own configurations. Not mended.
