@@ -35,7 +35,7 @@ $(BUILD)/layout/%.gds: layout/%.tcl
 	cd $(dir $@) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null
 
 # Pictures of the drawn cells for the documents, from KLayout's Python
-LAYOUT_PNGS := comparator switch_driver
+LAYOUT_PNGS := comparator switch_driver switch_driver_0v6
 PYTHON_EXE ?= python3
 
 layout-png: $(LAYOUT_PNGS:%=doc/%_layout.png)
