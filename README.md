@@ -78,6 +78,30 @@ stands in `signoff/pending`.
 Every whole-channel deck printed no invalid decision. Where a cell is marked †, the first figure is
 from the CI run and the second from the run on the final revision.
 
+### Drawn cells
+
+The comparator and the two switch drivers (rail_0v6's has a shorter one-shot resistor) are drawn by the
+Magic scripts in `layout/` with the kit's device generators. The comparator's input pairs are split
+into units in a dummy, A, B, B, A, dummy row, both dividers are interleaved arrays of 66 um and 120 um
+units with a shorted dummy at each end, and every device and each block has a guard ring. Figures from
+`signoff run` of `signoff/comparator.toml` and `signoff/switch_driver.toml` in the CI run of commit
+8a629de, on the extracted netlists (capacitance only). Both configurations end SIGNOFF PASS, with DRC
+clean in KLayout's deck and Magic's full rules, LVS matched, and their planted faults caught (a gate stub
+dropped on the comparator's bias track fails LVS, and the phase lead moved to the reference divider
+fails turn_on, which read 81 to 116 ns at the six corner and coil cases).
+
+| Cell | Area | Wiring | Row | tt | ss | ff |
+|---|---|---|---|---|---|---|
+| comparator | 22,174 um² | 397 fF | comparator_loop, ≥ 45 deg | 63.9 | 65.0 | 63.8 |
+| switch_driver, switch_driver_0v6 | 15,060 and 14,434 um² | 493 and 492 fF | turn_on with the schematic comparator, ≤ 40 ns (4.0 / 5.0 V) | 21.6 / 20.0 | 25.8 / 27.3 | 23.7 / 20.8 |
+
+With both cells extracted in the channel's configuration (`signoff sim` on commit 03a44e0), turn_on read
+33.9 / 32.0 ns at tt, 32.9 / 31.4 at ss and 36.4 / 33.5 at ff, turn_on_mismatch 34.4 ns at worst of 10
+samples, and regulate 72.1 mV at tt, all met. The extracted wiring moves turn-on by 11 to 15 ns, more
+than the 5 ns aimed at (`doc/failures.md`). The extracted drivers hold 46 finger transistors against 21,
+which makes an iteration of the whole-channel decks about twice as slow, so `signoff/kiers.toml` keeps the
+schematic cells and lists that in `signoff/pending`.
+
 ### CPU time of the whole-channel decks
 
 374 transistors in the whole channel, 0.1% relative tolerance, no device bypass. Figures from each
