@@ -213,8 +213,9 @@ Figures are from the schematic.
        periods by the rail's target, at each of the rail's turns until it reads at its target, with dir
        turned over each period so that the driver sets whatever the comparator reads; the comparator's
        dividers fire rail_3v6 at its own crossing with rail_3v6 at 3.1 V at ss.
-     - Row startup at every corner; the long start-up run at ss is not built yet (pending item
-       startup_long)
+     - Row startup at every corner; ``make startup_long`` (``doc/startup_long.md``): at ss and a 4.0 V
+       peak rail_3v6's own switch closes 44 us after release, but rail_3v6 is still at 3.015 V after
+       5 ms (pending item startup_long)
    * - DR29
      - A divider made flat with capacitors gains nothing.
      - Serious

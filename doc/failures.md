@@ -402,3 +402,12 @@ against 752,890): 4.7 ms an iteration against 2.5 ms. Each extracted driver hold
 units, so the six drivers alone add about 150 transistors to the channel's 374. The pulse deck, at
 94 CPU minutes on the schematic, would not finish within CI's time, so the channel's configuration keeps
 the schematic cells and the drawn cells' rows are judged in their own configurations. Not mended.
+
+## rail_3v6 not filled within 5 ms at ss and a 4.0 V peak
+`make startup_long` (ss, 4.0 V peak, drivers drawn) saw rail_3v6's own switch close first 44 us after
+release, so its crossing is inside the comparator's window from the start, but rail_3v6 was still at
+3.015 V after 5 ms, while rail_1v8 to rail_3v0 rose to 1.54 V, 1.67 V and 1.77 V. rail_3v6 gets one pick
+in turn with five rails that are filled every cycle while rail_3v6 reads low, and its own fills only
+about carry its load over that time. The start-up row (every rail at 25% after 2 ms) is met, but the
+channel does not reach its targets within 5 ms here. Not mended; a longer run, or giving rail_3v6 the
+pick more often during start-up, is the next step. It stands in the pending list.
