@@ -171,8 +171,8 @@ Figures are from the schematic.
      - The coil divider lowered to 131 kOhm and the phase-lead capacitor fed through 150 kOhm; 20 fF on each divider node
        moves turn-on by 2.8 ns at most (was 5.7 ns).
      - Row turn_on, on the extracted comparator and switch drivers. The extracted wiring moves turn-on by
-       more than the 5 ns aimed at: rail_0v6 reads 32.2 ns at tt against 21.5 ns on the schematic
-       (``doc/failures.md``), and the row's 40 ns is met with both cells drawn (36.4 ns at ff)
+       more than the 5 ns aimed at: 3 to 14 ns over the corners and peaks (33.9 ns at tt and 4.0 V with
+       both cells drawn, 20.2 ns on the schematic), and the row's 40 ns is met (36.4 ns at ff)
    * - DR22
      - coil_rtn swings below ground as a window ends.
      - Minor

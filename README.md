@@ -97,7 +97,7 @@ fails turn_on, which read 81 to 116 ns at the six corner and coil cases).
 
 With both cells extracted in the channel's configuration (`signoff sim` on commit 03a44e0), turn_on read
 33.9 / 32.0 ns at tt, 32.9 / 31.4 at ss and 36.4 / 33.5 at ff, turn_on_mismatch 34.4 ns at worst of 10
-samples, and regulate 72.1 mV at tt, all met. The extracted wiring moves turn-on by 11 to 15 ns, more
+samples, and regulate 72.1 mV at tt, all met. The extracted wiring moves turn-on by 3 to 14 ns, more
 than the 5 ns aimed at (`doc/failures.md`). The extracted drivers hold 46 finger transistors against 21,
 which makes an iteration of the whole-channel decks about twice as slow, so `signoff/kiers.toml` keeps the
 schematic cells and lists that in `signoff/pending`.
