@@ -368,7 +368,9 @@ between the NMOS and PMOS rows, with stubs of a few um (9.8 fF), and the two div
 share a track edge. turn_on at tt then read 32.22 ns at rail_0v6 and 4 to 23 ns at the other rails.
 The rest is spread over coil_div (62 fF, 13 fF of it to lead beside xc_lead), the tail_p well (29 fF to
 the substrate), bias and the output inverters, none of which alone moved the worst rail by more than
-4 ns.
+4 ns. With both cells drawn, turn-on moves by 3 to 14 ns over the corners and peaks, against the plan's
+5 ns; the turn_on row is met (36.4 ns at worst). Lowering the divider node's impedance further, or
+centring the phase lead on the extracted delay, is the next step; the shift stands in the pending list.
 
 ## Return rail overfill traced to one switch close
 The regulate run at tt that reads 171.8 mV was repeated under `signoff sim` with the sequencer's state
