@@ -39,14 +39,11 @@ and again at each of its turns until a reading finds it at its target.
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn or extracted yet), simulated by
-`signoff run signoff/kiers.toml` in the CI run of commit 1aefd5a on 2026-12-21 (`.ci/run` on a fresh
-clone with `shared/` beside it, on this 8-core machine), read from `build/signoff/kiers/report.json`
-and the decks' logs. The revision after it changes only which rail has the next turn after a service
-that never fired (a bleed keeps it), adds a rusage line to the stopped_clock deck and updates the
-documents and the pending list; the rows marked † were run again on that revision with `signoff sim` (schematic) and gave
-the same figures, and the rest were not. regulate, the one row that run missed, still misses at tt and
-stands in `signoff/pending`.
+Every figure below is from the schematic, simulated by `signoff run signoff/kiers.toml` in the CI run of
+commit 8a629de on 2026-12-21 (`.ci/run` on a fresh clone with `shared/` beside it, on this 8-core
+machine), read from `build/signoff/kiers/report.json` and the decks' logs. The channel's configuration
+keeps every block on its schematic; the drawn cells are judged on their extracted netlists in their own
+configurations (see Drawn cells below). regulate at tt, the one row missed, stands in `signoff/pending`.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -61,11 +58,11 @@ stands in `signoff/pending`.
 | electrode_ron | ≤ 150 Ohm | 70.7 | 72.8 | 66.9 |
 | dead_time | ≥ 50 ns | 197 | 197 | 197 |
 | quiescent, at a 4.0 V peak, with the sequencer's OpenSTA estimate (14.2 uW) | ≤ 140 uW | 99.7 | | |
-| regulate, worst rail error through two electrode steps | ≤ 150 mV | **missed**: 171.8 † 171.8 (pending) | 71.3 † 71.3 | 71.7 † 71.7 |
-| startup, slowest rail 2 ms after release | ≥ 25% | 34.2 † 34.2 | 29.9 † 29.9 | 37.6 † 37.6 |
+| regulate, worst rail error through two electrode steps | ≤ 150 mV | **missed**: 171.8 (pending) | 71.3 | 71.7 |
+| startup, slowest rail 2 ms after release | ≥ 25% | 34.2 | 29.9 | 37.6 |
 | comparator_startup | ≤ 20 us | 0 | 0 | 0 |
 | comparator_loop, phase margin | ≥ 45 deg | 61.7 | 63.8 | 59.3 |
-| window_longest, longest window on rail_0v6 to rail_3v0 as a share of the band | ≤ 80% | 59.3 | 59.9 | 62.8 † 62.8 |
+| window_longest, longest window on rail_0v6 to rail_3v0 as a share of the band | ≤ 80% | 59.3 | 59.9 | 62.8 |
 | off_switch_current at 5.0 V | ≤ 1000 nA | 235 | 70 | 603 |
 | off_switch_vmax_lag at 5.0 V | ≤ 100 mV | 27.3 | 22.3 | 45.9 |
 | stopped_clock_open | ≤ 1.2 us | 0.763 | 0.904 | 0.684 |
@@ -75,8 +72,7 @@ stands in `signoff/pending`.
 | sequencer_cases (Icarus), logic_reset (Icarus) | 0 | 0, 0 | | |
 | pulse_energy, phase_charge, model_agreement (model), logic_bench, flow_setup, flow_hold, flow_violations | | pending: the model, the logic bench and the flow are not built yet | | |
 
-Every whole-channel deck printed no invalid decision. Where a cell is marked †, the first figure is
-from the CI run and the second from the run on the final revision.
+Every whole-channel deck printed no invalid decision.
 
 ### Drawn cells
 
