@@ -101,26 +101,30 @@ schematic cells and lists that in `signoff/pending`.
 ### CPU time of the whole-channel decks
 
 374 transistors in the whole channel, 0.1% relative tolerance, no device bypass. Figures from each
-deck's rusage lines at tt in the same CI run (stopped_clock: `signoff sim` on the final revision), with
-up to 8 decks sharing the 8 cores, which made an iteration about twice as slow as with few decks
-running: an 800 us slice of the start-up deck at tt, run beside one other deck on the same day, took
-1.25 ms an iteration (262 s for 208,870 iterations, 416 points a coil cycle).
+deck's rusage lines at tt in the CI run of commit 8a629de, with up to 8 decks sharing the 8 cores and,
+for its first 40 minutes, one long run outside CI beside them. An iteration is about twice as slow with
+8 decks running as with few: an 800 us slice of the start-up deck at tt, run beside one other deck,
+took 1.25 ms an iteration (262 s for 208,870 iterations, 416 points a coil cycle).
 
 | Deck | Simulated | Time points a coil cycle | Iterations a point | ms an iteration | CPU time |
 |---|---|---|---|---|---|
-| pulse | 10.22 ms | 431 | 4.60 | 2.23 | 5,647 s (94 min) |
-| regulate | 3 ms | 437 | 4.59 | 2.61 | 1,963 s |
-| startup | 2 ms | 546 | 4.04 | 2.62 | 1,445 s |
-| quiescent | 1 ms | 461 | 4.30 | 2.62 | 648 s |
-| window_charge | 0.7 ms | 475 | 4.25 | 2.51 | 444 s |
-| window_limit | 0.4 ms | 499 | 4.33 | 2.57 | 278 s |
-| stopped_clock | 0.12 ms | 345 | 4.51 | 2.97 | 69 s |
+| pulse | 10.22 ms | 431 | 4.60 | 2.41 | 6,101 s (102 min) |
+| regulate | 3 ms | 437 | 4.59 | 2.71 | 2,044 s |
+| startup | 2 ms | 547 | 4.04 | 2.81 | 1,549 s |
+| quiescent | 1 ms | 461 | 4.30 | 3.04 | 754 s |
+| window_charge | 0.7 ms | 475 | 4.25 | 4.17 | 736 s |
+| window_limit | 0.4 ms | 499 | 4.33 | 2.93 | 317 s |
+| stopped_clock | 0.12 ms | 345 | 4.51 | 2.86 | 67 s |
 
-The CI run took 6,130 s of wall time (1 h 42 min) and 21,854 s of CPU (6 h 4 min, user and system),
-against the plan's 25 CPU minutes for the pulse deck and 45 minutes for CI. Both are missed. The cause
-is the cost of a time point: the decks take 430 to 550 points a coil cycle, most of them within a few
-hundred ns of the sequencer's edges and the latch's decisions, at 4 to 4.6 iterations a point, and the
-pulse runs 1,278 coil cycles. The pulse deck alone, started first, sets CI's wall time.
+The CI run took 7,084 s of wall time (1 h 58 min) and 26,444 s of CPU (7 h 20 min, user and system),
+against the 100 minutes aimed at for CI and the plan's 25 CPU minutes for the pulse deck. Both are
+missed. The cause is the cost of a time point: the decks take 430 to 550 points a coil cycle, most of
+them within a few hundred ns of the sequencer's edges and the latch's decisions, at 4 to 4.6 iterations
+a point, and the pulse runs 1,278 coil cycles. signoff starts the benches in the order of the locked
+rows, so the pulse deck started 16 minutes into the run, after the turn_on, window_charge and threshold
+runs with their mismatch samples, and it then set the wall time. In that run the drawn cells' sign-off
+shared the cores with those first runs; the revision after it starts the drawn cells' sign-off only once
+fewer than half of the cores are simulating, which was not run through CI.
 
 ## Using it
 
