@@ -57,7 +57,7 @@ configurations (see Drawn cells below). regulate at tt, the one row missed, stan
 | threshold_mismatch, worst of 30 samples a corner | ≤ 3% | | 1.73 (worst) | |
 | electrode_ron | ≤ 150 Ohm | 70.7 | 72.8 | 66.9 |
 | dead_time | ≥ 50 ns | 197 | 197 | 197 |
-| quiescent, at a 4.0 V peak, with the sequencer's OpenSTA estimate (14.2 uW) | ≤ 140 uW | 99.7 | | |
+| quiescent, at a 4.0 V peak, with the sequencer's OpenSTA estimate (14.1 uW) | ≤ 140 uW | 99.6 | | |
 | regulate, worst rail error through two electrode steps | ≤ 150 mV | **missed**: 171.8 (pending) | 71.3 | 71.7 |
 | startup, slowest rail 2 ms after release | ≥ 25% | 34.2 | 29.9 | 37.6 |
 | comparator_startup | ≤ 20 us | 0 | 0 | 0 |
