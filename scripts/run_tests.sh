@@ -15,21 +15,15 @@ echo "run_tests: open items in signoff/pending"
 cat signoff/pending
 
 # Sign off the drawn cells beside the channel
-# Their runs take a few minutes. They wait until the channel's short decks have left most cores free,
-# so that they neither delay the start of its whole pulse, which sets the wall time, nor add to it.
+# Their runs take a few minutes, so they share the cores with the channel's decks instead of
+# adding to the wall time after its whole pulse.
 mkdir -p build/test_logs
 pids=()
 configs=()
-busy=$(( $(nproc) / 2 ))
-[ "$busy" -ge 2 ] || busy=2
 for config in signoff/*.toml; do
   case $config in *.limits.toml|signoff/kiers.toml) continue ;; esac
-  echo "run_tests: signoff run $config, in the background once fewer than $busy simulations run"
-  (
-    sleep 60
-    while [ "$(pgrep -c -x ngspice)" -ge "$busy" ]; do sleep 20; done
-    signoff run "$config"
-  ) > "build/test_logs/$(basename "$config" .toml).log" 2>&1 &
+  echo "run_tests: signoff run $config, in the background"
+  signoff run "$config" > "build/test_logs/$(basename "$config" .toml).log" 2>&1 &
   pids+=($!)
   configs+=("$config")
 done

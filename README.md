@@ -122,9 +122,10 @@ missed. The cause is the cost of a time point: the decks take 430 to 550 points 
 them within a few hundred ns of the sequencer's edges and the latch's decisions, at 4 to 4.6 iterations
 a point, and the pulse runs 1,278 coil cycles. signoff starts the benches in the order of the locked
 rows, so the pulse deck started 16 minutes into the run, after the turn_on, window_charge and threshold
-runs with their mismatch samples, and it then set the wall time. In that run the drawn cells' sign-off
-shared the cores with those first runs; the revision after it starts the drawn cells' sign-off only once
-fewer than half of the cores are simulating, which was not run through CI.
+runs with their mismatch samples, and it then set the wall time. The drawn cells' sign-off shares the cores
+with those first runs. Starting it later, once the short decks are done, was considered and not kept: the
+pulse deck would then share the cores for longer, and an iteration is about twice as slow with the cores
+full.
 
 ## Using it
 
