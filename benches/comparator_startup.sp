@@ -1,7 +1,6 @@
 KIERS comparator start-up on a rising rail_3v6
 .include ../circuits/comparator.sp
 .include ../circuits/switch_driver.sp
-.include ../circuits/switch_driver_0v6.sp
 
 .param vdd=1.8 vcoil=4.5
 

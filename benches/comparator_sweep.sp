@@ -1,7 +1,6 @@
 KIERS comparator crossings over six rails
 .include ../circuits/comparator.sp
 .include ../circuits/switch_driver.sp
-.include ../circuits/switch_driver_0v6.sp
 
 .param vdd=1.8 vcoil=4.5
 .param rail=1.8 supply=3.6

@@ -3,7 +3,6 @@ KIERS off rail switches at the coil peaks
 .include ../circuits/gate_supply.sp
 .include ../circuits/rail_switch.sp
 .include ../circuits/switch_driver.sp
-.include ../circuits/switch_driver_0v6.sp
 .include ../circuits/level_up.sp
 
 .param vdd=1.8 vcoil=5.0
