@@ -172,7 +172,8 @@ Figures are from the schematic.
        moves turn-on by 2.8 ns at most (was 5.7 ns).
      - Row turn_on, on the extracted comparator and switch drivers. The extracted wiring moves turn-on by
        more than the 5 ns aimed at: 3 to 14 ns over the corners and peaks (33.9 ns at tt and 4.0 V with
-       both cells drawn, 20.2 ns on the schematic), and the row's 40 ns is met (36.4 ns at ff)
+       both cells extracted, ``signoff sim`` on commit 03a44e0, against 20.2 ns on the schematic in the
+       CI run of 8a629de), and the row's 40 ns is met (36.4 ns at ff)
    * - DR22
      - coil_rtn swings below ground as a window ends.
      - Minor

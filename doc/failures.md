@@ -359,7 +359,7 @@ schematic ("switch_driver has no layout yet") and failed the row. The comparator
 lists the comparator alone, and the two drivers that load it come from the deck's own include.
 
 ## Drawn comparator slow at turn-on
-With the first routing, turn_on at tt on the drawn comparator (schematic drivers) read 37.87 ns at
+With the first routing, turn_on at tt on the extracted comparator (schematic drivers, `signoff sim`) read 37.87 ns at
 rail_0v6, against 21.51 ns on the schematic, and rail_1v2 to rail_2v4 turned on 24 to 29 ns later.
 Runs with chosen nets' wiring removed from the extracted netlist put most of it on amp, the
 amplifier's high-impedance output: 21.6 fF of wiring, 4.1 fF of it to amp_b, which inv1 multiplies.
@@ -368,7 +368,8 @@ between the NMOS and PMOS rows, with stubs of a few um (9.8 fF), and the two div
 share a track edge. turn_on at tt then read 32.22 ns at rail_0v6 and 4 to 23 ns at the other rails.
 The rest is spread over coil_div (62 fF, 13 fF of it to lead beside xc_lead), the tail_p well (29 fF to
 the substrate), bias and the output inverters, none of which alone moved the worst rail by more than
-4 ns. With both cells drawn, turn-on moves by 3 to 14 ns over the corners and peaks, against the plan's
+4 ns. With both cells extracted in the channel (`signoff sim` of signoff/kiers.toml with both layout keys,
+commit 03a44e0), turn-on moves by 3 to 14 ns over the corners and peaks against the schematic, against the plan's
 5 ns; the turn_on row is met (36.4 ns at worst). Lowering the divider node's impedance further, or
 centring the phase lead on the extracted delay, is the next step; the shift stands in the pending list.
 
@@ -397,7 +398,8 @@ short would have to follow the coil's peak as well to bring the diodes under 0.1
 figure stands in the pending list.
 
 ## Extracted drivers double the whole-channel decks' cost
-With the comparator and switch drivers simulated from their extracted netlists, regulate at tt took
+With the comparator and switch drivers simulated from their extracted netlists (`signoff sim` of
+signoff/kiers.toml with both layout keys, commit 03a44e0), regulate at tt took
 3,515 s of analysis against 1,874 s on the schematic, for about the same number of iterations (741,086
 against 752,890): 4.7 ms an iteration against 2.5 ms. Each extracted driver holds its wide devices as
 46 finger transistors against 21 in the schematic, and the comparator's dividers become 86 resistor
