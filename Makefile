@@ -4,9 +4,9 @@ BUILD := build
 RTL := rtl/clock_gate.sv rtl/electrode_stepper.sv rtl/rail_reader.sv rtl/rail_service.sv rtl/sequencer.sv
 VENV := $(BUILD)/venv
 
-.PHONY: all rtl power layout layout-png venv test pulse crossings well_charge startup_offsets startup_long clean print-rtl
+.PHONY: all rtl power layout extracted layout-png venv test pulse crossings well_charge startup_offsets startup_long clean print-rtl
 
-all: rtl power layout
+all: rtl power layout extracted
 
 # Icarus image of the sequencer for d_cosim
 rtl: $(BUILD)/rtl/sequencer.vvp
@@ -33,6 +33,25 @@ $(BUILD)/layout/switch_driver.gds $(BUILD)/layout/switch_driver_0v6.gds: layout/
 $(BUILD)/layout/%.gds: layout/%.tcl
 	@mkdir -p $(dir $@)
 	cd $(dir $@) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null
+
+# The drawn cells' extracted netlists for the channel's decks
+# signoff's extraction of each drawn driver, with the fingers of each transistor merged into one
+# instance with m (scripts/merge_fingers.py), because separate fingers doubled the decks' time.
+MERGED_CELLS := switch_driver switch_driver_0v6
+
+extracted: $(MERGED_CELLS:%=$(BUILD)/merged/%.spice) $(BUILD)/named/comparator.spice
+
+$(BUILD)/merged/%.spice: $(BUILD)/layout/%.gds circuits/%.sp signoff/switch_driver.toml scripts/merge_fingers.py
+	signoff extract signoff/switch_driver.toml $*
+	@mkdir -p $(dir $@)
+	python3 scripts/merge_fingers.py $(BUILD)/extracted/$*.spice $@
+
+# signoff's extraction of the comparator, its unit devices kept apart for their mismatch, with each
+# transistor that is drawn as one given its schematic name for the benches' probes (scripts/name_devices.py)
+$(BUILD)/named/comparator.spice: $(BUILD)/layout/comparator.gds circuits/comparator.sp signoff/comparator.toml scripts/name_devices.py
+	signoff extract signoff/comparator.toml comparator
+	@mkdir -p $(dir $@)
+	python3 scripts/name_devices.py circuits/comparator.sp $(BUILD)/extracted/comparator.spice $@
 
 # Pictures of the drawn cells for the documents, from KLayout's Python
 LAYOUT_PNGS := comparator switch_driver switch_driver_0v6

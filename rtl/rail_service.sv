@@ -26,6 +26,7 @@ module rail_service (
     localparam logic [4:0] REF_CLOCKS = 5'd10;
     localparam logic [4:0] TIMED_CLOCKS = 5'd3;
     localparam logic [4:0] BLANK_CLOCKS = 5'd30;
+    localparam logic [4:0] BLEED_CLOCKS = 5'd18;
     localparam logic [4:0] SHORT_MAX = 5'd16;
     localparam logic [5:0] SHORT_LEAD = 6'd30;
     localparam logic [2:0] RAIL_3V6 = 3'd5;
@@ -180,6 +181,7 @@ module rail_service (
                     if (count == REF_CLOCKS || phase_fall) begin
                         if (kind == BLEED) begin
                             dir_next   = 1'b1;
+                            count_next = '0;
                             state_next = BLEED_WAIT;
                         end else if (forced || fire_sync || missed[rail]) begin
                             state_next = TIMED_WAIT;
@@ -191,8 +193,12 @@ module rail_service (
                 end
 
                 BLEED_WAIT: begin
-                    // Arm a bleed once the coil is seen above the rail
-                    if (!phase_high && fire_sync) begin
+                    // Arm a bleed once the coil is above the rail and past its peak, about a quarter
+                    // cycle after the fall of phase, so that the armed driver waits only through the
+                    // falling slope and not through the top, where vmax and the well diodes switch
+                    if (phase_high) count_next = '0;
+                    else if (count != BLEED_CLOCKS) count_next = count + 5'd1;
+                    if (!phase_high && fire_sync && count == BLEED_CLOCKS) begin
                         arm_next   = 1'b1;
                         state_next = ARMED;
                     end

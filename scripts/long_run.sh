@@ -19,7 +19,7 @@ make_copy() {
   if [ -n "$patch" ]; then
     patch -s -p1 -d "$copy" < "$patch" || { echo "long_run: $patch does not apply" >&2; exit 1; }
   fi
-  make -s -C "$copy" rtl layout > "$copy.build.log" 2>&1 || { echo "long_run: build of $1 failed" >&2; exit 1; }
+  make -s -C "$copy" rtl layout extracted > "$copy.build.log" 2>&1 || { echo "long_run: build of $1 failed" >&2; exit 1; }
 }
 
 # Run one bench in a copy, in the background

@@ -418,6 +418,10 @@ module sequencer_tb;
         @(posedge arm);
         #1;
         check("bleed armed after the rising crossing", dir && ref_sel[1] && !phase && comparator);
+        // The coil stand-in peaks half of HALF_CYCLE after the fall of phase
+        $sformat(detail, "(%0.0f ns after the fall of phase)", arm_rise - phase_fall_at);
+        check("bleed armed only near the coil's peak", arm_rise - phase_fall_at >= HALF_CYCLE / 2 - 200
+              && arm_rise - phase_fall_at <= HALF_CYCLE / 2 + 200, detail);
         @(negedge arm);
         #1;
         $sformat(detail, "(%0.0f ns from the falling crossing)", arm_fall - fire_fall);

@@ -30,7 +30,8 @@ keeps the latch's kick off the taps' hold capacitors, and the latch reports a va
 answer. Each tap keeps its last two valid answers, and a rail is serviced only on two agreeing answers,
 the newer taken after the rail's last window. At the rise of phase the sequencer picks the next rail in
 turn that is out of its band, selects it as the comparator's reference and arms a fill for the rising
-crossing or a bleed for the falling one. Surplus link power at high coil peaks is removed by shorting the
+crossing or a bleed for the falling one; a bleed is armed only near the coil's peak, a quarter cycle
+after the fall of phase, so that its driver does not wait armed through the rising slope. Surplus link power at high coil peaks is removed by shorting the
 tank at its zero crossing in a number of cycles in sixteen, a level stepped by rail_3v6's readings, and
 rail_3v6 is bled back into its band when the diodes lift it. No rail is serviced before rail_3v6's
 first reading. While rail_3v6 reads below its service tap, every other rail that reads low is filled a

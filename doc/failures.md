@@ -388,6 +388,33 @@ driver's latch_b never fell by more than 10 mV before the falling crossing, and 
 the coil was 0.8 V or more above the reference. The close could not be caught with the nodes saved, so
 its cause is still not mended, and regulate at tt stays in the pending list.
 
+## Armed driver's latch set within one time step
+The same regulate netlist at tt that signoff sim wrote was run again with plain `ngspice -b` in its own
+folder, with its header and options, stopped at 2.18 ms, once as written and once with 23 more nodes
+saved; both took the same path as the signoff run (rail_1v8 at 1.968 V at 2.18 ms, 168 mV). The saved
+nodes show the close: at 2171.343 us the coil was at 3.590 V and rising, 57 mV below vmax, with
+rail_1v8's bleed armed; at the next time point, 13.8 ns later, rail_1v8's driver had set (latch_b from
+3.646 V to 0.239 V, latch to 3.601 V, gate_n2 to 3.416 V) and the coil had been pulled down to 3.284 V.
+Over that step out stayed at 3.64 V and outb at 0 V, dir_h at 3.65 V and dirb_h at 0 V, so neither set
+path of the driver had its gates on; the steps before it were 50 ns long, the deck's largest. While a
+driver is armed, set_sel sits at arm_b's 0 V and its latch holds either state, and the step in which
+the coil reached vmax, where the gate supply hands vmax over to the coil, ended in the set state with
+no input that sets it. This is a numerical path through the bistable armed latch, not a function of
+the circuit's inputs, and it can come wherever a driver is armed over a large step with a hand-over in
+it.
+Three attempts at the regulate row at tt, each run with `signoff sim signoff/kiers.toml regulate`:
+1. The turn change of the note above (a bleed that did not fire keeps its turn): 171.8 mV, unchanged.
+2. A bleed is armed only about a quarter of a coil cycle after the fall of phase, near the coil's peak
+   (18 clock periods after the synchronised fall, while the comparator still reads the coil above the
+   rail), instead of as soon as the rising crossing is seen. The bleed's switch closes at the falling
+   crossing as before, so the window and its charge do not change, but the armed driver no longer
+   waits through the rising slope, where the coil passes rail_3v6 and vmax is handed over. On the
+   schematic: 72.1 mV at tt, 70.3 mV at ss and 70.6 mV at ff (sequencer change only). The sequencer's
+   directed test checks that a bleed is armed within 0.2 us of the stand-in coil's peak.
+3. The same with the drawn comparator and the drawn drivers in every deck (below): see the CI run.
+The falling slope also holds a hand-over, so the change makes the flip less likely without ruling it
+out, and no deck yet checks for a close while neither set path is on.
+
 ## Well diodes still conduct under the partial short
 `make well_charge` (idle channel at ff, drivers drawn) put 0.34 nC a coil cycle into the rail switches'
 wells at a 5.0 V peak and 0.41 nC at 4.5 V, against the plan's 0.1 nC and the 3.3 to 4.3 nC that the
@@ -405,7 +432,15 @@ against 752,890): 4.7 ms an iteration against 2.5 ms. Each extracted driver hold
 46 finger transistors against 21 in the schematic, and the comparator's dividers become 86 resistor
 units, so the six drivers alone add about 150 transistors to the channel's 374. The pulse deck, at
 94 CPU minutes on the schematic, would not finish within CI's time, so the channel's configuration keeps
-the schematic cells and the drawn cells' rows are judged in their own configurations. Not mended.
+the schematic cells and the drawn cells' rows are judged in their own configurations.
+Mended by merging each transistor's fingers into one instance with m (scripts/merge_fingers.py, `make
+extracted`), as Magic's `ext2spice merge` does, with each copy given the mean of the fingers' junction
+areas and perimeters so that every net keeps its junction and wiring capacitance. Each driver then holds
+22 transistors, as in its schematic, and `signoff/kiers.toml` gives the drivers these netlists through
+`extracted` and the comparator its layout. regulate at tt on them (`signoff sim`, the comparator from
+signoff's extraction, three other decks running beside it) took 1,457 s of analysis for 743,428
+iterations, 1.96 ms an iteration; the same deck on the schematic, stopped at 2.18 ms with one other deck
+beside it, took 1,092 s, about 1,500 s for the whole 3 ms.
 
 ## rail_3v6 not filled within 5 ms at ss and a 4.0 V peak
 `make startup_long` (ss, 4.0 V peak, drivers drawn) saw rail_3v6's own switch close first 44 us after
