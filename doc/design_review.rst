@@ -170,9 +170,9 @@ Figures are from the schematic.
      - Minor
      - The coil divider lowered to 131 kOhm and the phase-lead capacitor fed through 150 kOhm; 20 fF on each divider node
        moves turn-on by 2.8 ns at most (was 5.7 ns).
-     - Row turn_on, on the extracted comparator and switch drivers. The extracted wiring moves turn-on by
-       more than the 5 ns aimed at: 3 to 14 ns over the corners and peaks (33.9 ns at tt and 4.0 V with
-       both cells extracted, ``signoff sim`` on commit 03a44e0, against 20.2 ns on the schematic in the
+     - Row turn_on in ``signoff/kiers.toml``, on the extracted comparator and switch drivers. The
+       extracted wiring moves turn-on by more than the 5 ns aimed at: 3 to 14 ns over the corners and
+       peaks (33.9 ns at tt and 4.0 V in the CI run of 5e96be7, against 20.2 ns on the schematic in the
        CI run of 8a629de), and the row's 40 ns is met (36.4 ns at ff)
    * - DR22
      - coil_rtn swings below ground as a window ends.
@@ -205,8 +205,9 @@ Figures are from the schematic.
    * - DR27
      - The whole-channel decks cost too much at a tolerance that decides correctly.
      - Serious
-     - Fewer decisions, fewer transistors in the drivers and electrode switches, and cheaper decisions.
-     - The README's CPU table
+     - Fewer decisions, fewer transistors in the drivers and electrode switches, and cheaper decisions;
+       the drawn drivers' fingers merged into one instance a transistor in the channel's decks.
+     - The README's CPU table; ``tests/scripts/test_merge_fingers.py``
    * - DR28
      - Timed fills only under 0.5 V would stall start-up.
      - Serious

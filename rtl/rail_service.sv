@@ -193,9 +193,9 @@ module rail_service (
                 end
 
                 BLEED_WAIT: begin
-                    // Arm a bleed once the coil is above the rail and past its peak, about a quarter
-                    // cycle after the fall of phase, so that the armed driver waits only through the
-                    // falling slope and not through the top, where vmax and the well diodes switch
+                    // Arm a bleed once the coil is above the rail and near its peak, about a quarter
+                    // cycle after the fall of phase, so that the armed driver does not wait through the
+                    // rising slope, where the coil passes rail_3v6 and vmax is handed over
                     if (phase_high) count_next = '0;
                     else if (count != BLEED_CLOCKS) count_next = count + 5'd1;
                     if (!phase_high && fire_sync && count == BLEED_CLOCKS) begin

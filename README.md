@@ -40,35 +40,37 @@ and again at each of its turns until a reading finds it at its target.
 
 ## Results
 
-Every figure below is from the schematic, simulated by `signoff run signoff/kiers.toml` in the CI run of
-commit 8a629de on 2026-12-21 (`.ci/run` on a fresh clone with `shared/` beside it, on this 8-core
-machine), read from `build/signoff/kiers/report.json` and the decks' logs. The channel's configuration
-keeps every block on its schematic; the drawn cells are judged on their extracted netlists in their own
-configurations (see Drawn cells below). regulate at tt, the one row missed, stands in `signoff/pending`.
+Every figure below is from `signoff run signoff/kiers.toml` in the CI run of commit 5e96be7 on
+2026-12-22 (`.ci/run` on a fresh clone with `shared/` beside it, on this 8-core machine), read from
+`build/signoff/kiers/report.json` and the decks' logs. The comparator and both switch drivers are
+simulated from their extracted netlists (capacitance only, `make extracted`) in every deck that holds
+them, and every other block from its schematic; the rows that hold neither (threshold, decision,
+electrode_ron, dead_time) are schematic only. Every locked transistor row is met at every corner it
+names; the rows of the model, the logic bench and the flow stand in `signoff/pending`.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| pulse_energy_tt, energy of one whole biphasic pulse against a linear source | ≤ 55% | 45.0% | | |
+| pulse_energy_tt, energy of one whole biphasic pulse against a linear source | ≤ 55% | 45.1% | | |
 | pulse_charge_tt, smaller phase charge of that pulse | ≥ 0.6 uC | 0.673 uC | | |
-| turn_on, comparator firing delay at the crossing (4.0 / 5.0 V peak) | ≤ 40 ns | 20.2 / 21.5 | 26.0 / 28.4 | 23.9 / 23.0 |
-| turn_on_mismatch, worst of 10 samples at 4.0 V | ≤ 40 ns | 21.9 | | |
-| turn_on_stretch (stretch row, gates nothing) | ≤ 15 ns | missed: 21.5 | 28.4 | 23.9 |
-| window_charge, rail_3v6's shortest window at 4.0 V | ≥ 1 nC | 3.88 | 2.97 | 4.22 |
+| turn_on, comparator firing delay at the crossing (4.0 / 5.0 V peak), extracted | ≤ 40 ns | 33.9 / 32.0 | 32.9 / 31.4 | 36.4 / 33.5 |
+| turn_on_mismatch, worst of 10 samples at 4.0 V, extracted | ≤ 40 ns | 34.2 | | |
+| turn_on_stretch (stretch row, gates nothing) | ≤ 15 ns | missed: 33.9 | 32.9 | 36.4 |
+| window_charge, rail_3v6's shortest window at 4.0 V | ≥ 1 nC | 4.26 | 3.88 | 4.42 |
 | threshold, ladder tap decision error | ≤ 3% | 0.03 | 0.13 | 0.17 |
 | threshold_mismatch, worst of 30 samples a corner | ≤ 3% | | 1.73 (worst) | |
 | electrode_ron | ≤ 150 Ohm | 70.7 | 72.8 | 66.9 |
 | dead_time | ≥ 50 ns | 197 | 197 | 197 |
-| quiescent, at a 4.0 V peak, with the sequencer's OpenSTA estimate (14.1 uW) | ≤ 140 uW | 99.6 | | |
-| regulate, worst rail error through two electrode steps | ≤ 150 mV | **missed**: 171.8 (pending) | 71.3 | 71.7 |
-| startup, slowest rail 2 ms after release | ≥ 25% | 34.2 | 29.9 | 37.6 |
+| quiescent, at a 4.0 V peak, with the sequencer's OpenSTA estimate (14.1 uW) | ≤ 140 uW | 100.0 | | |
+| regulate, worst rail error through two electrode steps | ≤ 150 mV | 73.1 | 71.8 | 73.1 |
+| startup, slowest rail 2 ms after release | ≥ 25% | 33.3 | 29.4 | 37.8 |
 | comparator_startup | ≤ 20 us | 0 | 0 | 0 |
-| comparator_loop, phase margin | ≥ 45 deg | 61.7 | 63.8 | 59.3 |
-| window_longest, longest window on rail_0v6 to rail_3v0 as a share of the band | ≤ 80% | 59.3 | 59.9 | 62.8 |
-| off_switch_current at 5.0 V | ≤ 1000 nA | 235 | 70 | 603 |
-| off_switch_vmax_lag at 5.0 V | ≤ 100 mV | 27.3 | 22.3 | 45.9 |
-| stopped_clock_open | ≤ 1.2 us | 0.763 | 0.904 | 0.684 |
-| stopped_clock_rail | ≤ 0.7 V | 0.660 | 0.666 | 0.652 |
-| reference_settle | ≤ 1000 ns | 442 | 546 | 351 |
+| comparator_loop, phase margin, extracted | ≥ 45 deg | 63.7 | 65.0 | 63.8 |
+| window_longest, longest window on rail_0v6 to rail_3v0 as a share of the band | ≤ 80% | 68.3 | 61.9 | 72.5 |
+| off_switch_current at 5.0 V | ≤ 1000 nA | 237 | 71 | 604 |
+| off_switch_vmax_lag at 5.0 V | ≤ 100 mV | 27.4 | 26.5 | 33.9 |
+| stopped_clock_open | ≤ 1.2 us | 0.833 | 0.934 | 0.745 |
+| stopped_clock_rail | ≤ 0.7 V | 0.668 | 0.669 | 0.657 |
+| reference_settle | ≤ 1000 ns | 488 | 589 | 397 |
 | decision_wrong, decision_invalid | 0 | 0, 0 | 0, 0 | 0, 0 |
 | sequencer_cases (Icarus), logic_reset (Icarus) | 0 | 0, 0 | | |
 | pulse_energy, phase_charge, model_agreement (model), logic_bench, flow_setup, flow_hold, flow_violations | | pending: the model, the logic bench and the flow are not built yet | | |
@@ -82,7 +84,7 @@ Magic scripts in `layout/` with the kit's device generators. The comparator's in
 into units in a dummy, A, B, B, A, dummy row, both dividers are interleaved arrays of 66 um and 120 um
 units with a shorted dummy at each end, and every device and each block has a guard ring. Figures from
 `signoff run` of `signoff/comparator.toml` and `signoff/switch_driver.toml` in the CI run of commit
-8a629de, on the extracted netlists (capacitance only). Both configurations end SIGNOFF PASS, with DRC
+5e96be7, on the extracted netlists (capacitance only). Both configurations end SIGNOFF PASS, with DRC
 clean in KLayout's deck and Magic's full rules, LVS matched, and their planted faults caught (a gate stub
 dropped on the comparator's bias track fails LVS, and the phase lead moved to the reference divider
 fails turn_on, which read 81 to 116 ns at the six corner and coil cases).
@@ -92,41 +94,48 @@ fails turn_on, which read 81 to 116 ns at the six corner and coil cases).
 | comparator | 22,174 um² | 397 fF | comparator_loop, ≥ 45 deg | 63.9 | 65.0 | 63.8 |
 | switch_driver, switch_driver_0v6 | 15,060 and 14,434 um² | 493 and 492 fF | turn_on with the schematic comparator, ≤ 40 ns (4.0 / 5.0 V) | 21.6 / 20.0 | 25.8 / 27.3 | 23.7 / 20.8 |
 
-With both cells extracted in the channel's configuration (`signoff sim` on commit 03a44e0), turn_on read
-33.9 / 32.0 ns at tt, 32.9 / 31.4 at ss and 36.4 / 33.5 at ff, turn_on_mismatch 34.4 ns at worst of 10
-samples, and regulate 72.1 mV at tt, all met. The extracted wiring moves turn-on by 3 to 14 ns, more
-than the 5 ns aimed at (`doc/failures.md`). The extracted drivers hold 46 finger transistors against 21,
-which makes an iteration of the whole-channel decks about twice as slow, so `signoff/kiers.toml` keeps the
-schematic cells and lists that in `signoff/pending`.
+The channel's configuration simulates both drawn cells in every deck that holds them. The drivers'
+netlists are signoff's extraction with each transistor's fingers merged into one instance with m
+(`scripts/merge_fingers.py`), as Magic's `ext2spice merge` does, with each copy given the mean of the
+fingers' junction areas so that every net keeps its junction and wiring capacitance: the 46 separate
+fingers of a driver had made an iteration of the whole-channel decks about twice as slow (3,515 s of
+analysis for regulate at tt against 1,874 s, `signoff sim` on commit 03a44e0), and merged they cost what
+the schematic costs (table below). The comparator's netlist is signoff's extraction with its unit devices
+kept apart for their mismatch and its single transistors given their schematic names
+(`scripts/name_devices.py`), so that comparator_startup can read the tail's current. signoff matches both
+against the schematics. The extracted wiring moves turn-on by 3 to 14 ns over the corners and peaks
+(33.9 ns at tt and 4.0 V in the CI run above, against 20.2 ns on the schematic in the CI run of 8a629de),
+more than the 5 ns aimed at; the row's 40 ns is met (`doc/failures.md`).
 
 ### CPU time of the whole-channel decks
 
-374 transistors in the whole channel, 0.1% relative tolerance, no device bypass. Figures from each
-deck's rusage lines at tt in the CI run of commit 8a629de, with up to 8 decks sharing the 8 cores and,
-for its first 40 minutes, one long run outside CI beside them. An iteration is about twice as slow with
-8 decks running as with few: an 800 us slice of the start-up deck at tt, run beside one other deck,
-took 1.25 ms an iteration (262 s for 208,870 iterations, 416 points a coil cycle).
+382 transistors in the whole channel (the drawn comparator holds 20 against its schematic's 12, as its
+input pairs are split into units with dummies), 0.1% relative tolerance, no device bypass. Figures from
+each deck's rusage lines at tt in the CI run of commit 5e96be7, with up to 8 decks sharing the 8 cores
+(and the drawn cells' sign-off beside them in the first minutes); the pulse deck ran alone for its last
+57 minutes. An iteration is about twice as slow with 8 decks running as with few: an 800 us slice of the
+start-up deck at tt, run beside one other deck, took 1.25 ms an iteration (262 s for 208,870 iterations,
+416 points a coil cycle, schematic, commit 8a629de).
 
 | Deck | Simulated | Time points a coil cycle | Iterations a point | ms an iteration | CPU time |
 |---|---|---|---|---|---|
-| pulse | 10.22 ms | 431 | 4.60 | 2.41 | 6,101 s (102 min) |
-| regulate | 3 ms | 437 | 4.59 | 2.71 | 2,044 s |
-| startup | 2 ms | 547 | 4.04 | 2.81 | 1,549 s |
-| quiescent | 1 ms | 461 | 4.30 | 3.04 | 754 s |
-| window_charge | 0.7 ms | 475 | 4.25 | 4.17 | 736 s |
-| window_limit | 0.4 ms | 499 | 4.33 | 2.93 | 317 s |
-| stopped_clock | 0.12 ms | 345 | 4.51 | 2.86 | 67 s |
+| pulse | 10.22 ms | 426 | 4.53 | 2.13 | 5,260 s (88 min) |
+| regulate | 3 ms | 433 | 4.56 | 2.55 | 1,889 s |
+| startup | 2 ms | 533 | 4.03 | 2.70 | 1,449 s |
+| quiescent | 1 ms | 468 | 4.33 | 2.67 | 676 s |
+| window_charge | 0.7 ms | 480 | 4.26 | 3.27 | 585 s |
+| window_limit | 0.4 ms | 490 | 4.24 | 2.69 | 279 s |
+| stopped_clock | 0.12 ms | 351 | 4.52 | 2.95 | 70 s |
 
-The CI run took 7,084 s of wall time (1 h 58 min) and 26,444 s of CPU (7 h 20 min, user and system),
-against the 100 minutes aimed at for CI and the plan's 25 CPU minutes for the pulse deck. Both are
-missed. The cause is the cost of a time point: the decks take 430 to 550 points a coil cycle, most of
-them within a few hundred ns of the sequencer's edges and the latch's decisions, at 4 to 4.6 iterations
-a point, and the pulse runs 1,278 coil cycles. signoff starts the benches in the order of the locked
-rows, so the pulse deck started 16 minutes into the run, after the turn_on, window_charge and threshold
-runs with their mismatch samples, and it then set the wall time. The drawn cells' sign-off shares the cores
-with those first runs. Starting it later, once the short decks are done, was considered and not kept: the
-pulse deck would then share the cores for longer, and an iteration is about twice as slow with the cores
-full.
+The CI run took 6,020 s of wall time (1 h 40 min 20 s) and 23,671 s of CPU (6 h 35 min, user and
+system), against the 100 minutes aimed at for CI and the plan's 25 CPU minutes for the pulse deck. Both
+are missed, CI by 20 s. The cause is the cost of a time point: the decks take 350 to 530 points a coil
+cycle, most of them within a few hundred ns of the sequencer's edges and the latch's decisions, at 4 to
+4.6 iterations a point, and the pulse runs 1,278 coil cycles. A 150 us slice of the pulse deck at tt
+(schematic, commit ff51b36, two other decks beside it) spent 74% of its time evaluating devices and
+rejected 19% of its time points (8,323 points, 444 a coil cycle, 4.5 iterations a point). signoff starts
+the benches in the order of the locked rows, so the pulse deck started 12.5 minutes into the run, after
+the turn_on, window_charge and threshold runs with their mismatch samples, and it then set the wall time.
 
 ## Using it
 
@@ -148,6 +157,7 @@ targets, each of which writes its record in `doc/`, failures too:
 | Command | Record | What it runs |
 |---|---|---|
 | `make layout` | `build/layout/` | Draws the comparator and both switch drivers from their Magic scripts in `layout/` |
+| `make extracted` | `build/merged/`, `build/named/` | The netlists that the channel's decks simulate for the drawn cells: signoff's extraction with the drivers' fingers merged into one instance with m (`scripts/merge_fingers.py`) and the comparator's single transistors named as in the schematic (`scripts/name_devices.py`); part of `make test` |
 | `make layout-png` | `doc/*_layout.png` | Pictures of the drawn cells, from KLayout's Python (`PYTHON_EXE`) |
 | `make crossings` | `doc/crossings.md` | Each block bench once at four crossings of the ranges (slow and cold, fast and hot at 1.71 V, passives against transistors), about 30 CPU minutes |
 | `make well_charge` | `doc/well_charge.md` | The idle channel for 2 ms at ff with 4.5 and 5.0 V peaks, on a copy whose rail-switch wells return through a 0 V source |
@@ -163,6 +173,6 @@ targets, each of which writes its record in `doc/`, failures too:
 | `benches/` | Plain ngspice decks, one a bench; `channel.inc` is the coil, rails, electrode and commands shared by the whole-channel decks |
 | `layout/` | Magic Tcl scripts that draw the comparator and the switch drivers |
 | `signoff/` | The configurations (the channel and the two drawn cells), the locked limits and the pending list |
-| `scripts/` | Power estimate of the sequencer, the quiescent sum, the wrapper that runs a sequencer testbench for signoff, the test runner, the runs outside CI and their records, and the layout pictures |
+| `scripts/` | Power estimate of the sequencer, the quiescent sum, the wrapper that runs a sequencer testbench for signoff, the drawn cells' netlists for the channel, the test runner, the runs outside CI and their records, and the layout pictures |
 | `tests/` | Unit tests of the scripts, the sequencer's Icarus testbenches, the decks and patches of the runs outside CI (`tests/cases/`) and the planted faults (`tests/faults/`) |
 | `doc/` | Design review table, design failures, the records of the runs outside CI and the layout pictures |

@@ -411,7 +411,10 @@ Three attempts at the regulate row at tt, each run with `signoff sim signoff/kie
    waits through the rising slope, where the coil passes rail_3v6 and vmax is handed over. On the
    schematic: 72.1 mV at tt, 70.3 mV at ss and 70.6 mV at ff (sequencer change only). The sequencer's
    directed test checks that a bleed is armed within 0.2 us of the stand-in coil's peak.
-3. The same with the drawn comparator and the drawn drivers in every deck (below): see the CI run.
+3. The same with the drawn comparator and the drawn drivers in every deck (below): 73.1 mV at tt,
+   71.8 mV at ss and 73.1 mV at ff in the CI run of 5e96be7, met. The drawn cells alone, without the
+   later arm, also read 70.75 mV at tt (`signoff sim` on ff51b36 with the merged drivers), so the figure
+   does not tell which of the two changes kept the flip away in that run.
 The falling slope also holds a hand-over, so the change makes the flip less likely without ruling it
 out, and no deck yet checks for a close while neither set path is on.
 
