@@ -307,8 +307,8 @@ up its turn; a bleed keeps it, as before the change.
 That change did not move the figure: regulate at tt read 171.782 mV again on the revision with it
 (signoff sim regulate, schematic), and 71.3 mV at ss and 71.7 mV at ff. A 200 us slice at tt showed no
 service before 187 us, as expected with every rail started inside its band, so the overfill of rail_1v8
-comes later in the run; its cause is not found yet, and the row stands in the pending list with its
-figure.
+comes later in the run; its cause was not found then (it is traced in "Armed driver's latch set within
+one time step" below).
 The same regulate netlist at tt, run with plain `ngspice -b` outside signoff with a longer save list and
 no measurements, read rail_1v8 at most 1.871 V over the whole 3 ms (71 mV), with rail_1v8 an ideal 1 uF
 capacitor: the 1.97 V overfill is an event that the run meets or misses with small numerical changes, so
@@ -386,11 +386,11 @@ to reach the sequencer, or inside the driver. The same netlist run with 24 more 
 different numerical path and held rail_1v8 under 1.871 V: in its 27 bleeds of rail_1v8 the armed
 driver's latch_b never fell by more than 10 mV before the falling crossing, and out never fell while
 the coil was 0.8 V or more above the reference. The close could not be caught with the nodes saved, so
-its cause is still not mended, and regulate at tt stays in the pending list.
+its cause was not mended then; the next note traces it and gives the change that met the row.
 
 ## Armed driver's latch set within one time step
-The same regulate netlist at tt that signoff sim wrote was run again with plain `ngspice -b` in its own
-folder, with its header and options, stopped at 2.18 ms, once as written and once with 23 more nodes
+The same regulate netlist at tt that signoff sim wrote for the trace above (schematic; circuits and
+sequencer as on ff51b36) was run again with plain `ngspice -b` in its own folder, with its header and options, stopped at 2.18 ms, once as written and once with 23 more nodes
 saved; both took the same path as the signoff run (rail_1v8 at 1.968 V at 2.18 ms, 168 mV). The saved
 nodes show the close: at 2171.343 us the coil was at 3.590 V and rising, 57 mV below vmax, with
 rail_1v8's bleed armed; at the next time point, 13.8 ns later, rail_1v8's driver had set (latch_b from
@@ -409,7 +409,8 @@ Three attempts at the regulate row at tt, each run with `signoff sim signoff/kie
    rail), instead of as soon as the rising crossing is seen. The bleed's switch closes at the falling
    crossing as before, so the window and its charge do not change, but the armed driver no longer
    waits through the rising slope, where the coil passes rail_3v6 and vmax is handed over. On the
-   schematic: 72.1 mV at tt, 70.3 mV at ss and 70.6 mV at ff (sequencer change only). The sequencer's
+   schematic (`signoff sim` on ff51b36 with the sequencer change only): 72.1 mV at tt, 70.3 mV at ss
+   and 70.6 mV at ff. The sequencer's
    directed test checks that a bleed is armed within 0.2 us of the stand-in coil's peak.
 3. The same with the drawn comparator and the drawn drivers in every deck (below): 73.1 mV at tt,
    71.8 mV at ss and 73.1 mV at ff in the CI run of 5e96be7, met. The drawn cells alone, without the
@@ -440,10 +441,22 @@ Mended by merging each transistor's fingers into one instance with m (scripts/me
 extracted`), as Magic's `ext2spice merge` does, with each copy given the mean of the fingers' junction
 areas and perimeters so that every net keeps its junction and wiring capacitance. Each driver then holds
 22 transistors, as in its schematic, and `signoff/kiers.toml` gives the drivers these netlists through
-`extracted` and the comparator its layout. regulate at tt on them (`signoff sim`, the comparator from
-signoff's extraction, three other decks running beside it) took 1,457 s of analysis for 743,428
-iterations, 1.96 ms an iteration; the same deck on the schematic, stopped at 2.18 ms with one other deck
-beside it, took 1,092 s, about 1,500 s for the whole 3 ms.
+`extracted`, and the comparator signoff's extraction with its single transistors given their schematic
+names (scripts/name_devices.py), so that comparator_startup can still probe the tail. regulate at tt on
+them (`signoff sim` on ff51b36 with the merged drivers, the comparator from signoff's extraction, three
+other decks running beside it) took 1,457 s of analysis for 743,428 iterations, 1.96 ms an iteration;
+the schematic netlist of the trace above (plain ngspice, stopped at 2.18 ms, one other deck beside it)
+took 1,092 s, about 1,500 s for the whole 3 ms. In the CI run of 5e96be7 regulate at tt took 1,889 s
+with the cores full, against 2,044 s on the schematic in the CI run of 8a629de.
+
+## Start-up bench could not probe the extracted comparator
+With the drawn comparator in the channel's configuration, comparator_startup gave no value at any corner
+(`signoff sim` on ff51b36 with the layout keys): it reads the tail's current as
+@m.xcomparator.xp_tail..., and signoff's extraction numbers its devices (the tail is X80 there). The
+comparator's netlist for the channel now gives each transistor that is drawn as one device, and matches
+exactly one schematic device by model, size and nets, its schematic name (scripts/name_devices.py);
+split units keep their numbers. The row then read 0 us at tt, ss and ff, and comparator_loop read the
+same margins as on signoff's own extraction (63.73 deg at tt).
 
 ## rail_3v6 not filled within 5 ms at ss and a 4.0 V peak
 `make startup_long` (ss, 4.0 V peak, drivers drawn) saw rail_3v6's own switch close first 44 us after
