@@ -239,3 +239,9 @@ Figures are from the schematic.
      - Minor
      - None needed; the well-charge run measures the diodes' charge.
      - ``make well_charge``: 0.34 nC a cycle at 5.0 V with the short, against 3.3 to 4.3 nC with no sink
+   * - T1
+     - In the whole channel at ff, rail_3v6's fills close 47 to 51 ns and its bleeds 50 ns after slow
+       crossings.
+     - Serious
+     - amp loaded onto bias, a second Bazes stage against bias, 218 fF lead.
+     - Rows turn_on_channel, turn_on_channel_bleed and turn_on_channel_mismatch

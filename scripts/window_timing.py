@@ -1,0 +1,190 @@
+#!/usr/bin/env python3
+"""Turn-on of every rail switch window in a whole-channel run."""
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+RAILS = ("0v6", "1v2", "1v8", "2v4", "3v0", "3v6")
+HALF_CYCLE = 4e-6
+SLOPE_SPAN = 10e-9
+
+
+def read_table(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    lines = Path(path).read_text().split("\n")
+    header = lines[0].split()
+    if not header or header[0] != "time":
+        raise ValueError(f"{path}: the first line names no time column")
+    columns = {name: [] for name in header}
+    for number, line in enumerate(lines[1:], start=2):
+        if not line.strip():
+            continue
+        fields = line.split()
+        if len(fields) != len(header):
+            raise ValueError(f"{path}:{number}: {len(fields)} fields for {len(header)} columns")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise ValueError(f"{path}:{number}: '{line.strip()}' is not a row of numbers") from None
+        if not all(math.isfinite(value) for value in values):
+            raise ValueError(f"{path}:{number}: a value is not finite")
+        # ngspice writes a breakpoint twice
+        if columns["time"] and values[0] == columns["time"][-1]:
+            continue
+        for name, value in zip(header, values):
+            columns[name].append(value)
+    time = columns["time"]
+    if len(time) < 3:
+        raise ValueError(f"{path}: fewer than three time points")
+    if any(later < earlier for earlier, later in zip(time, time[1:])):
+        raise ValueError(f"{path}: time runs backwards")
+    return columns
+
+
+def column(table, name):
+    """A column by its plain net name, with or without ngspice's v(...)."""
+    for key in (name, f"v({name})"):
+        if key in table:
+            return table[key]
+    raise ValueError(f"no column for {name}")
+
+
+def interpolate(time, values, index, level):
+    """Time at which values pass level between points index-1 and index."""
+    before, after = values[index - 1] - level, values[index] - level
+    if after == before:
+        return time[index]
+    return time[index - 1] + (time[index] - time[index - 1]) * (-before) / (after - before)
+
+
+def value_at(time, values, when):
+    """Linear interpolation of values at the time when."""
+    if when <= time[0]:
+        return values[0]
+    low, high = 0, len(time) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if time[middle] <= when:
+            low = middle
+        else:
+            high = middle
+    share = (when - time[low]) / (time[high] - time[low])
+    return values[low] + share * (values[high] - values[low])
+
+
+def closings(time, gate_n, gate_p, supply):
+    """Index and time of each close: gate_n above half of rail_3v6 or gate_p below it."""
+    def closed(index):
+        return gate_n[index] > supply[index] / 2 or gate_p[index] < supply[index] / 2
+
+    found = []
+    for index in range(1, len(time)):
+        if closed(index) and not closed(index - 1):
+            times = []
+            if gate_n[index] > supply[index] / 2:
+                times.append(_cross(time, index, gate_n[index - 1] - supply[index - 1] / 2,
+                                    gate_n[index] - supply[index] / 2))
+            if gate_p[index] < supply[index] / 2:
+                times.append(_cross(time, index, supply[index - 1] / 2 - gate_p[index - 1],
+                                    supply[index] / 2 - gate_p[index]))
+            found.append((index, min(times)))
+    return found
+
+
+def _cross(time, index, before, after):
+    """Time at which a difference rising from before to after passes zero in interval index."""
+    if before >= 0:
+        return time[index - 1]
+    return time[index - 1] + (time[index] - time[index - 1]) * (-before) / (after - before)
+
+
+def crossing_delay(time, difference, index, close, sign):
+    """Signed time from the coil's crossing to the close, or None if no crossing is near.
+
+    difference is coil minus rail, and sign is +1 for a fill (rising crossing) and -1 for a bleed
+    (falling crossing). A close ahead of the crossing is timed against the crossing that the coil's
+    slope over the last 10 ns would reach.
+    """
+    seen = [sign * value for value in difference]
+    now = value_at(time, seen, close)
+    earlier = value_at(time, seen, close - SLOPE_SPAN)
+    slope = (now - earlier) / SLOPE_SPAN
+    if now < 0 and slope > 0:
+        return close - (close + (-now) / slope)
+
+    # last crossing toward the rail's far side within half a coil cycle
+    position = index
+    while position > 0 and time[position] > close - HALF_CYCLE:
+        if seen[position] >= 0 > seen[position - 1]:
+            crossed = interpolate(time, seen, position, 0.0)
+            if crossed <= close:
+                return close - crossed
+        position -= 1
+    return None
+
+
+def measure(table, start):
+    time = table["time"]
+    coil = column(table, "coil")
+    supply = column(table, "rail_3v6")
+    direction = column(table, "xdut.dir")
+    logic = column(table, "vdd")
+    results = []
+    for number, rail in enumerate(RAILS):
+        level = column(table, f"rail_{rail}")
+        gate_n = column(table, f"xdut.xrails.gate_n{number}")
+        gate_p = column(table, f"xdut.xrails.gate_p{number}")
+        difference = [c - r for c, r in zip(coil, level)]
+        for index, close in closings(time, gate_n, gate_p, supply):
+            if close < start:
+                continue
+            bleed = direction[index - 1] > logic[index - 1] / 2
+            delay = crossing_delay(time, difference, index, close, -1 if bleed else 1)
+            results.append((close, rail, "bleed" if bleed else "fill", delay))
+    return sorted(results)
+
+
+def summary(results):
+    """Figures of the windows, as (name, value) pairs."""
+    if not results:
+        raise ValueError("no window closed in the timed span")
+    crossed = [result for result in results if result[3] is not None]
+    # a close with no crossing counts as half a coil cycle
+    delays = [HALF_CYCLE if result[3] is None else abs(result[3]) for result in results]
+    figures = [("windows", len(results)),
+               ("fills", sum(1 for result in results if result[2] == "fill")),
+               ("bleeds", sum(1 for result in results if result[2] == "bleed")),
+               ("uncrossed", len(results) - len(crossed))]
+    for kind in ("fill", "bleed"):
+        timed = [abs(result[3]) for result in crossed if result[2] == kind]
+        if timed:
+            figures.append((f"{kind}_abs_ns", max(timed) * 1e9))
+    figures.append(("delay_abs_ns", max(delays) * 1e9))
+    return figures
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("table", nargs="?", help="wrdata file (default: windows.txt in SIGNOFF_DIR)")
+    parser.add_argument("--from", dest="start", type=float, default=0.0, help="first close timed (s)")
+    arguments = parser.parse_args(argv[1:])
+    path = arguments.table or Path(os.environ.get("SIGNOFF_DIR", ".")) / "windows.txt"
+    try:
+        results = measure(read_table(path), arguments.start)
+        figures = summary(results)
+    except (OSError, ValueError) as error:
+        print(f"error: window_timing: {error}", file=sys.stderr)
+        return 1
+    for close, rail, kind, delay in results:
+        timing = "no crossing" if delay is None else f"{delay * 1e9:+.1f} ns"
+        print(f"window at {close * 1e6:.3f} us: rail_{rail} {kind}, {timing}")
+    for name, value in figures:
+        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

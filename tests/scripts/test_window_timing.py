@@ -1,0 +1,215 @@
+"""Tests of the rail switch window timing."""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "scripts"))
+import window_timing  # noqa: E402
+
+SCRIPT = ROOT / "scripts" / "window_timing.py"
+LEVELS = (0.6, 1.2, 1.8, 2.4, 3.0, 3.6)
+SUPPLY = 3.6
+EDGE = 0.2
+
+# Coil shapes in ns and V, 10 mV/ns from 100 ns
+RISE = [(0, 0.0), (100, 0.0), (500, 4.0)]
+FALL = [(0, 4.0), (100, 4.0), (500, 0.0)]
+LOW = [(0, 0.0)]
+HIGH = [(0, 1.8)]
+
+
+def rising(level):
+    return 100 + 100 * level
+
+
+def falling(level):
+    return 100 + 100 * (4 - level)
+
+
+def pwl(points, when):
+    if when <= points[0][0]:
+        return points[0][1]
+    for (start, low), (end, high) in zip(points, points[1:]):
+        if when <= end:
+            return low + (high - low) * (when - start) / (end - start)
+    return points[-1][1]
+
+
+def write_table(path, coil, closes, direction=LOW):
+    """Write a wrdata table, times in ns, each close given as (rail number, "n" or "p", time)."""
+    gates = {}
+    for number, side, when in closes:
+        idle, shut = (0.0, SUPPLY) if side == "n" else (SUPPLY, 0.0)
+        gates[side, number] = [(when - EDGE / 2, idle), (when + EDGE / 2, shut)]
+    end = max([point[0] for point in coil + direction] + [close[2] for close in closes]) + 100
+
+    # sample every 1 ns and at every corner, so the table holds the shapes exactly
+    marks = {float(step) for step in range(int(end) + 1)}
+    for points in [coil, direction, *gates.values()]:
+        marks.update(round(point[0], 6) for point in points)
+
+    names = ["time", "v(coil)"] + [f"v(rail_{rail})" for rail in window_timing.RAILS]
+    names += [f"v(xdut.xrails.gate_{side}{number})" for side in "np" for number in range(6)]
+    rows = [" ".join(names + ["v(xdut.dir)", "v(vdd)"])]
+    for when in sorted(marks):
+        values = [when * 1e-9, pwl(coil, when), *LEVELS]
+        for side in "np":
+            idle = 0.0 if side == "n" else SUPPLY
+            values += [pwl(gates.get((side, number), [(0, idle)]), when) for number in range(6)]
+        values += [pwl(direction, when), 1.8]
+        rows.append(" ".join(f"{value:.12e}" for value in values))
+    path.write_text("\n".join(rows) + "\n")
+    return path
+
+
+def timed(tmp_path, coil, closes, direction=LOW, start=0.0):
+    table = window_timing.read_table(write_table(tmp_path / "windows.txt", coil, closes, direction))
+    return window_timing.measure(table, start)
+
+
+def figures(results):
+    return dict(window_timing.summary(results))
+
+
+def run(*arguments, env=None):
+    return subprocess.run([sys.executable, str(SCRIPT), *map(str, arguments)],
+                          capture_output=True, text=True, env=env)
+
+
+@pytest.mark.parametrize("number, side", [(2, "n"), (5, "p")])
+def test_fill_after_rising_crossing(tmp_path, number, side):
+    results = timed(tmp_path, RISE, [(number, side, rising(LEVELS[number]) + 30)])
+    assert len(results) == 1
+    close, rail, kind, delay = results[0]
+    assert (rail, kind) == (window_timing.RAILS[number], "fill")
+    assert close == pytest.approx((rising(LEVELS[number]) + 30) * 1e-9, abs=0.2e-9)
+    assert delay == pytest.approx(30e-9, abs=1e-9)
+    assert figures(results)["fill_abs_ns"] == pytest.approx(30, abs=1)
+
+
+def test_bleed_after_falling_crossing(tmp_path):
+    results = timed(tmp_path, FALL, [(2, "n", falling(1.8) + 25)], HIGH)
+    assert [result[1:3] for result in results] == [("1v8", "bleed")]
+    assert results[0][3] == pytest.approx(25e-9, abs=1e-9)
+    assert figures(results)["bleed_abs_ns"] == pytest.approx(25, abs=1)
+    assert "fill_abs_ns" not in figures(results)
+
+
+@pytest.mark.parametrize("coil, direction, crossing", [(RISE, LOW, rising(1.8)), (FALL, HIGH, falling(1.8))])
+def test_early_close_uses_coil_slope(tmp_path, coil, direction, crossing):
+    results = timed(tmp_path, coil, [(2, "n", crossing - 20)], direction)
+    assert results[0][3] == pytest.approx(-20e-9, abs=1e-9)
+    assert figures(results)["delay_abs_ns"] == pytest.approx(20, abs=1)
+    assert figures(results)["uncrossed"] == 0
+
+
+@pytest.mark.parametrize("coil, direction, kind, crossing",
+                         [(RISE, HIGH, "bleed", rising(1.8)), (FALL, LOW, "fill", falling(1.8))])
+def test_crossing_the_wrong_way_is_not_timed(tmp_path, coil, direction, kind, crossing):
+    results = timed(tmp_path, coil, [(2, "n", crossing + 30)], direction)
+    assert results[0][2] == kind
+    assert results[0][3] is None
+    assert figures(results)["uncrossed"] == 1
+
+
+@pytest.mark.parametrize("first, second", [(50, 10), (10, 50)])
+def test_larger_delay_wins_in_either_order(tmp_path, first, second):
+    results = timed(tmp_path, RISE, [(1, "n", rising(1.2) + first), (3, "n", rising(2.4) + second)])
+    assert [result[1] for result in results] == ["1v2", "2v4"]
+    assert results[0][3] == pytest.approx(first * 1e-9, abs=1e-9)
+    assert results[1][3] == pytest.approx(second * 1e-9, abs=1e-9)
+    assert figures(results)["delay_abs_ns"] == pytest.approx(50, abs=1)
+
+
+def test_fill_and_bleed_are_kept_apart(tmp_path):
+    coil = RISE + [(1000, 4.0), (1400, 0.0)]
+    direction = [(0, 0.0), (800, 0.0), (800.5, 1.8)]
+    results = timed(tmp_path, coil, [(1, "n", rising(1.2) + 40), (4, "n", 1100 + 15)], direction)
+    assert [result[1:3] for result in results] == [("1v2", "fill"), ("3v0", "bleed")]
+    summary = figures(results)
+    assert (summary["fills"], summary["bleeds"]) == (1, 1)
+    assert summary["fill_abs_ns"] == pytest.approx(40, abs=1)
+    assert summary["bleed_abs_ns"] == pytest.approx(15, abs=1)
+    assert summary["delay_abs_ns"] == pytest.approx(40, abs=1)
+
+
+@pytest.mark.parametrize("gap, delay", [(3900, 3900e-9), (4100, None)])
+def test_close_long_after_crossing(tmp_path, gap, delay):
+    results = timed(tmp_path, RISE, [(2, "n", rising(1.8) + gap)])
+    summary = figures(results)
+    if delay is None:
+        assert results[0][3] is None
+        assert summary["uncrossed"] == 1 and "fill_abs_ns" not in summary
+        assert summary["delay_abs_ns"] == pytest.approx(4000, abs=1)
+    else:
+        assert results[0][3] == pytest.approx(delay, abs=1e-9)
+        assert summary["uncrossed"] == 0
+        assert summary["delay_abs_ns"] == pytest.approx(3900, abs=1)
+
+
+def test_windows_before_start_are_left_out(tmp_path):
+    results = timed(tmp_path, RISE, [(1, "n", rising(1.2) + 10), (3, "n", rising(2.4) + 50)], start=300e-9)
+    assert [result[1] for result in results] == ["2v4"]
+    assert figures(results)["delay_abs_ns"] == pytest.approx(50, abs=1)
+
+
+def test_command_reads_signoff_dir_and_start(tmp_path):
+    write_table(tmp_path / "windows.txt", RISE, [(1, "n", rising(1.2) + 10), (3, "n", rising(2.4) + 50)])
+    done = run("--from", "300e-9", env={**os.environ, "SIGNOFF_DIR": str(tmp_path)})
+    assert done.returncode == 0, done.stderr
+    assert "rail_2v4 fill, +50.0 ns" in done.stdout
+    assert "rail_1v2" not in done.stdout
+    assert "windows = 1\n" in done.stdout and "uncrossed = 0\n" in done.stdout
+
+
+def test_repeated_breakpoint_is_accepted(tmp_path):
+    path = write_table(tmp_path / "windows.txt", RISE, [(2, "n", rising(1.8) + 30)])
+    header, *rows = path.read_text().splitlines()
+    path.write_text("\n".join([header] + [row for row in rows for _ in range(2)]) + "\n")
+    table = window_timing.read_table(path)
+    assert len(table["time"]) == len(rows)
+    assert window_timing.measure(table, 0.0)[0][3] == pytest.approx(30e-9, abs=1e-9)
+
+
+def test_time_running_backwards_fails(tmp_path):
+    path = write_table(tmp_path / "windows.txt", RISE, [(2, "n", rising(1.8) + 30)])
+    lines = path.read_text().splitlines()
+    lines[100], lines[101] = lines[101], lines[100]
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(ValueError, match="backwards"):
+        window_timing.read_table(path)
+
+
+@pytest.mark.parametrize("fault, message", [
+    ("missing file", "windows.txt"),
+    ("garbled row", "not a row of numbers"),
+    ("short row", "fields for"),
+    ("missing column", "xdut.dir"),
+    ("no window", "no window"),
+])
+def test_bad_table_fails(tmp_path, fault, message):
+    closes = [] if fault == "no window" else [(2, "n", rising(1.8) + 30)]
+    path = write_table(tmp_path / "windows.txt", RISE, closes)
+    lines = [line.split() for line in path.read_text().splitlines()]
+
+    # damage the table
+    if fault == "garbled row":
+        lines[5][1] = "open"
+    elif fault == "short row":
+        lines[5].pop()
+    elif fault == "missing column":
+        position = lines[0].index("v(xdut.dir)")
+        lines = [fields[:position] + fields[position + 1:] for fields in lines]
+    path.write_text("\n".join(" ".join(fields) for fields in lines) + "\n")
+    if fault == "missing file":
+        path.unlink()
+
+    done = run(path)
+    assert done.returncode != 0
+    assert done.stderr.startswith("error:")
+    assert message in done.stderr

@@ -466,3 +466,33 @@ in turn with five rails that are filled every cycle while rail_3v6 reads low, an
 about carry its load over that time. The start-up row (every rail at 25% after 2 ms) is met, but the
 channel does not reach its targets within 5 ms here. Not mended; a longer run, or giving rail_3v6 the
 pick more often during start-up, is the next step. It stands in the pending list.
+
+## Turn-on late at rail_3v6's slow crossings
+The whole-channel turn_on_channel bench, which times every window from 20 us on, found rail_3v6's
+windows late at ff with the drawn comparator of commit 223ff7e (`signoff sim`, 4.0 V peak unless
+stated): fills 38 to 47 ns after the crossing with 200 uA drawn from rail_3v6 (state 1), 38 to 51 ns
+with the rails started just off their bands (state 3), and bleeds 47 to 50 ns after the coil fell
+through the rail from the well-diode clamp at a 5.0 V peak (state 2). The block turn_on bench had read
+36.4 ns at worst, because it fills rail_3v6 once from a full tank, on a slope of about 1.4 mV/ns, and
+times no bleed.
+The cause was the first stage's output. Before a rising crossing amp sat at its lower limit, about
+1.0 V, and before a falling one near 3.2 V, while inv1 switched near 1.65 V. With a few millivolts at
+the inputs the amplifier's small differential current had to slew amp's 25 to 30 fF over that
+distance, and the lead's advance, proportional to the slope, is smallest where the slope is. On
+`benches/comparator_slopes.sp`, run by hand at ff with the extracted comparator of 223ff7e, a coil peaking
+20 mV above a 3.6 V reference turned out 117 ns after the crossing. Twice the tail current moved that by 4 ns, and taking amp's extracted
+wiring out by 34 ns.
+The comparator now loads amp onto bias through 190 kOhm (xr_load), which holds the first stage's gain
+to about 8 with its pole near 3 MHz, and a second Bazes stage compares amp with bias, so that the
+threshold sits at the first stage's own balance. The faster comparator needed less lead, so xc_lead
+went from 290 fF to 218 fF, set on the extracted netlist. The same bench then read -17 to 17 ns over
+every slope, both directions and the three corners on the new extracted netlist (-38 to 6 ns on the
+schematic), and turn_on_channel at ff read 19.5 ns
+in state 3 and 15.3 ns in state 2, 12.0 to 17.0 ns in three mismatch samples of state 2 (`signoff sim`
+on the extracted cells). The second stage adds its own self-bias loop, which comparator_loop opens at
+rstrap2 and comparator_startup follows through xp_tail2.
+The load and the second stage raise the comparator's average draw on that bench from 13.9 to 17.7 uA
+at tt, most of it while the first stage is driven hard. A 120 kOhm load was flatter over slope but
+drew 2 uA more, and 480 kOhm left slow crossings 30 ns later than steep ones.
+The extracted wiring still moves turn-on by 10 to 22 ns on that bench, most of it from ref_div's
+44 fF (about half), against the plan's 5 ns, and stands in the pending list.
