@@ -41,7 +41,7 @@ rload rail_3v6 0 {load}
 
 * Windows are timed at 0.1% relative tolerance with ngspice's own absolute tolerances and a 5 ns
 * largest step: at the other whole-channel decks' 0.1 mV and 50 ns the drivers can set on their
-* own, and 0.01% moves no window by more than 0.1 ns.
+* own, and 0.01% or a 2.5 ns largest step moved no window by more than 0.2 ns.
 .options klu bypass=0 reltol=1e-3
 
 .control

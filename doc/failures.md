@@ -494,5 +494,8 @@ rstrap2 and comparator_startup follows through xp_tail2.
 The load and the second stage raise the comparator's average draw on that bench from 13.9 to 17.7 uA
 at tt, most of it while the first stage is driven hard. A 120 kOhm load was flatter over slope but
 drew 2 uA more, and 480 kOhm left slow crossings 30 ns later than steep ones.
+The bench's step and tolerance were checked at ff in state 3: 0.01% relative tolerance on the old
+comparator, and a 2.5 ns largest step on the new one, moved no window by more than 0.2 ns (plain
+ngspice on the decks that `signoff sim` wrote).
 The extracted wiring still moves turn-on by 10 to 22 ns on that bench, most of it from ref_div's
 44 fF (about half), against the plan's 5 ns, and stands in the pending list.
