@@ -10,6 +10,7 @@ from pathlib import Path
 RAILS = ("0v6", "1v2", "1v8", "2v4", "3v0", "3v6")
 HALF_CYCLE = 4e-6
 SLOPE_SPAN = 10e-9
+FORCED_SPAN = 1e-6
 
 
 def read_table(path):
@@ -126,6 +127,22 @@ def crossing_delay(time, difference, index, close, sign):
     return None
 
 
+def turned_over(time, direction, logic, index, close):
+    """Whether dir changed level within 1 us before the close.
+
+    The sequencer sets dir when it arms a fill or a bleed, microseconds ahead of the crossing, and
+    turns it over every clock period only in the start-up mode's timed windows, which close a fixed
+    time after the fall of phase whatever the comparator says.
+    """
+    level = direction[index - 1] > logic[index - 1] / 2
+    position = index - 1
+    while position > 0 and time[position] > close - FORCED_SPAN:
+        if (direction[position - 1] > logic[position - 1] / 2) != level:
+            return True
+        position -= 1
+    return False
+
+
 def measure(table, start):
     time = table["time"]
     coil = column(table, "coil")
@@ -141,6 +158,9 @@ def measure(table, start):
         for index, close in closings(time, gate_n, gate_p, supply):
             if close < start:
                 continue
+            if turned_over(time, direction, logic, index, close):
+                results.append((close, rail, "timed", None))
+                continue
             bleed = direction[index - 1] > logic[index - 1] / 2
             delay = crossing_delay(time, difference, index, close, -1 if bleed else 1)
             results.append((close, rail, "bleed" if bleed else "fill", delay))
@@ -149,15 +169,17 @@ def measure(table, start):
 
 def summary(results):
     """Figures of the windows, as (name, value) pairs."""
-    if not results:
-        raise ValueError("no window closed in the timed span")
-    crossed = [result for result in results if result[3] is not None]
+    fired = [result for result in results if result[2] != "timed"]
+    if not fired:
+        raise ValueError("no window fired by the comparator in the timed span")
+    crossed = [result for result in fired if result[3] is not None]
     # a close with no crossing counts as half a coil cycle
-    delays = [HALF_CYCLE if result[3] is None else abs(result[3]) for result in results]
-    figures = [("windows", len(results)),
-               ("fills", sum(1 for result in results if result[2] == "fill")),
-               ("bleeds", sum(1 for result in results if result[2] == "bleed")),
-               ("uncrossed", len(results) - len(crossed))]
+    delays = [HALF_CYCLE if result[3] is None else abs(result[3]) for result in fired]
+    figures = [("windows", len(fired)),
+               ("fills", sum(1 for result in fired if result[2] == "fill")),
+               ("bleeds", sum(1 for result in fired if result[2] == "bleed")),
+               ("uncrossed", len(fired) - len(crossed)),
+               ("timed", len(results) - len(fired))]
     for kind in ("fill", "bleed"):
         timed = [abs(result[3]) for result in crossed if result[2] == kind]
         if timed:
@@ -179,6 +201,9 @@ def main(argv):
         print(f"error: window_timing: {error}", file=sys.stderr)
         return 1
     for close, rail, kind, delay in results:
+        if kind == "timed":
+            print(f"window at {close * 1e6:.3f} us: rail_{rail} start-up timed window, not timed against a crossing")
+            continue
         timing = "no crossing" if delay is None else f"{delay * 1e9:+.1f} ns"
         print(f"window at {close * 1e6:.3f} us: rail_{rail} {kind}, {timing}")
     for name, value in figures:

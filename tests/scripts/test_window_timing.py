@@ -127,15 +127,42 @@ def test_larger_delay_wins_in_either_order(tmp_path, first, second):
 
 
 def test_fill_and_bleed_are_kept_apart(tmp_path):
-    coil = RISE + [(1000, 4.0), (1400, 0.0)]
+    coil = RISE + [(2000, 4.0), (2400, 0.0)]
     direction = [(0, 0.0), (800, 0.0), (800.5, 1.8)]
-    results = timed(tmp_path, coil, [(1, "n", rising(1.2) + 40), (4, "n", 1100 + 15)], direction)
+    results = timed(tmp_path, coil, [(1, "n", rising(1.2) + 40), (4, "n", 2100 + 15)], direction)
     assert [result[1:3] for result in results] == [("1v2", "fill"), ("3v0", "bleed")]
     summary = figures(results)
     assert (summary["fills"], summary["bleeds"]) == (1, 1)
     assert summary["fill_abs_ns"] == pytest.approx(40, abs=1)
     assert summary["bleed_abs_ns"] == pytest.approx(15, abs=1)
     assert summary["delay_abs_ns"] == pytest.approx(40, abs=1)
+
+
+def test_start_up_window_is_left_out(tmp_path):
+    # dir turned over every 100 ns up to the second close, as in a start-up timed window
+    toggles = [(0, 0.0), (1500, 0.0)]
+    for step in range(1, 6):
+        toggles += [(1500 + 100 * step, toggles[-1][1]), (1500.5 + 100 * step, 1.8 - toggles[-1][1])]
+    closes = [(1, "n", rising(1.2) + 40), (3, "n", 2010)]
+    results = timed(tmp_path, RISE, closes, toggles)
+    assert [result[1:3] for result in results] == [("1v2", "fill"), ("2v4", "timed")]
+    summary = figures(results)
+    assert (summary["windows"], summary["timed"], summary["uncrossed"]) == (1, 1, 0)
+    assert summary["delay_abs_ns"] == pytest.approx(40, abs=1)
+
+
+def test_dir_set_long_before_is_timed(tmp_path):
+    direction = [(0, 0.0), (200, 0.0), (200.5, 1.8)]
+    results = timed(tmp_path, RISE + [(2000, 4.0), (2400, 0.0)], [(2, "n", 2200 + 20)], direction)
+    assert [result[1:3] for result in results] == [("1v8", "bleed")]
+    assert figures(results)["timed"] == 0
+
+
+def test_only_start_up_windows_fail(tmp_path):
+    toggles = [(0, 0.0), (1000, 0.0), (1000.5, 1.8), (1100, 1.8), (1100.5, 0.0)]
+    results = timed(tmp_path, RISE, [(3, "n", 1150)], toggles)
+    with pytest.raises(ValueError, match="no window fired"):
+        window_timing.summary(results)
 
 
 @pytest.mark.parametrize("gap, delay", [(3900, 3900e-9), (4100, None)])

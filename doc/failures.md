@@ -494,6 +494,12 @@ rstrap2 and comparator_startup follows through xp_tail2.
 The load and the second stage raise the comparator's average draw on that bench from 13.9 to 17.7 uA
 at tt, most of it while the first stage is driven hard. A 120 kOhm load was flatter over slope but
 drew 2 uA more, and 480 kOhm left slow crossings 30 ns later than steep ones.
+In the first CI run of the bench, one of the ten mismatch samples at ff stayed in the start-up mode,
+because rail_3v6 never read at its service tap, and its 20 timed windows closed a fixed time after the
+fall of phase, most with no crossing of their rail, which the bench counted as 4,000 ns. Those windows
+are not fired by the comparator, so the bench now tells them by dir, which the sequencer turns over
+every clock period only in them, counts them apart and leaves them out of the turn-on figures. Their
+own fault stands in the pending list.
 The bench's step and tolerance were checked at ff in state 3: 0.01% relative tolerance on the old
 comparator, and a 2.5 ns largest step on the new one, moved no window by more than 0.2 ns (plain
 ngspice on the decks that `signoff sim` wrote).
