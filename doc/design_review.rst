@@ -171,9 +171,9 @@ Figures are from the schematic.
      - The coil divider lowered to 131 kOhm and the phase-lead capacitor fed through 150 kOhm; 20 fF on each divider node
        moves turn-on by 2.8 ns at most (was 5.7 ns).
      - Row turn_on in ``signoff/kiers.toml``, on the extracted comparator and switch drivers. The
-       extracted wiring moves turn-on by more than the 5 ns aimed at: 3 to 14 ns over the corners and
-       peaks (33.9 ns at tt and 4.0 V in the CI run of 5e96be7, against 20.2 ns on the schematic in the
-       CI run of 8a629de), and the row's 40 ns is met (36.4 ns at ff)
+       extracted wiring moves turn-on by more than the 5 ns aimed at: 10 to 22 ns over the coil's slope
+       and the corners (``benches/comparator_slopes.sp`` by hand), so the phase lead is set on the
+       extracted netlist, and the row's 40 ns is met (20.9 ns at ss in the CI run of 2689548)
    * - DR22
      - coil_rtn swings below ground as a window ends.
      - Minor

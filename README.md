@@ -40,8 +40,8 @@ and again at each of its turns until a reading finds it at its target.
 
 ## Results
 
-Every figure below is from `signoff run signoff/kiers.toml` in the CI run of commit 5e96be7 on
-2026-12-22 (`.ci/run` on a fresh clone with `shared/` beside it, on this 8-core machine), read from
+Every figure below is from `signoff run signoff/kiers.toml` in the CI run of commit 2689548 on
+2026-12-23 (`.ci/run` on a fresh clone with `shared/` beside it, on this 8-core machine), read from
 `build/signoff/kiers/report.json` and the decks' logs. The comparator and both switch drivers are
 simulated from their extracted netlists (capacitance only, `make extracted`) in every deck that holds
 them, and every other block from its schematic; the rows that hold neither (threshold, decision,
@@ -52,47 +52,60 @@ names; the rows of the model, the logic bench and the flow stand in `signoff/pen
 |---|---|---|---|---|
 | pulse_energy_tt, energy of one whole biphasic pulse against a linear source | ≤ 55% | 45.1% | | |
 | pulse_charge_tt, smaller phase charge of that pulse | ≥ 0.6 uC | 0.673 uC | | |
-| turn_on, comparator firing delay at the crossing (4.0 / 5.0 V peak), extracted | ≤ 40 ns | 33.9 / 32.0 | 32.9 / 31.4 | 36.4 / 33.5 |
-| turn_on_mismatch, worst of 10 samples at 4.0 V, extracted | ≤ 40 ns | 34.2 | | |
-| turn_on_stretch (stretch row, gates nothing) | ≤ 15 ns | missed: 33.9 | 32.9 | 36.4 |
-| window_charge, rail_3v6's shortest window at 4.0 V | ≥ 1 nC | 4.26 | 3.88 | 4.42 |
+| turn_on, comparator firing delay at the crossing (4.0 / 5.0 V peak), extracted | ≤ 40 ns | 17.8 / 20.6 | 20.9 / 19.4 | 19.0 / 17.9 |
+| turn_on_mismatch, worst of 10 samples at 4.0 V, extracted | ≤ 40 ns | 20.7 | | |
+| turn_on_stretch (stretch row, gates nothing) | ≤ 15 ns | missed: 20.6 | 20.9 | 19.0 |
+| turn_on_channel, every window of the whole channel at 4.0 V, rail_3v6 loaded (state 1 / state 3) | ≤ 40 ns | 13.7 / 21.3 | 3.5 / 23.4 | 19.4 / 19.5 |
+| turn_on_channel_bleed, the same over rail_3v6's bleeds at 5.0 V (state 2) | ≤ 40 ns | 11.5 | 6.6 | 15.3 |
+| turn_on_channel_mismatch, worst of 10 samples in state 3 | ≤ 40 ns | | | 36.3 |
+| window_charge, rail_3v6's shortest window at 4.0 V | ≥ 1 nC | 3.97 | 3.86 | 4.08 |
 | threshold, ladder tap decision error | ≤ 3% | 0.03 | 0.13 | 0.17 |
 | threshold_mismatch, worst of 30 samples a corner | ≤ 3% | | 1.73 (worst) | |
 | electrode_ron | ≤ 150 Ohm | 70.7 | 72.8 | 66.9 |
 | dead_time | ≥ 50 ns | 197 | 197 | 197 |
-| quiescent, at a 4.0 V peak, with the sequencer's OpenSTA estimate (14.1 uW) | ≤ 140 uW | 100.0 | | |
-| regulate, worst rail error through two electrode steps | ≤ 150 mV | 73.1 | 71.8 | 73.1 |
-| startup, slowest rail 2 ms after release | ≥ 25% | 33.3 | 29.4 | 37.8 |
+| quiescent, at a 4.0 V peak, with the sequencer's OpenSTA estimate (14.1 uW) | ≤ 140 uW | 113.8 | | |
+| regulate, worst rail error through two electrode steps | ≤ 150 mV | 73.1 | 71.9 | 74.7 |
+| startup, slowest rail 2 ms after release | ≥ 25% | 33.2 | 29.6 | 38.4 |
 | comparator_startup | ≤ 20 us | 0 | 0 | 0 |
-| comparator_loop, phase margin, extracted | ≥ 45 deg | 63.7 | 65.0 | 63.8 |
-| window_longest, longest window on rail_0v6 to rail_3v0 as a share of the band | ≤ 80% | 68.3 | 61.9 | 72.5 |
+| comparator_loop, phase margin of both stages' bias loops, extracted | ≥ 45 deg | 60.4 | 61.6 | 61.1 |
+| window_longest, longest window on rail_0v6 to rail_3v0 as a share of the band | ≤ 80% | 59.6 | 59.7 | 62.8 |
 | off_switch_current at 5.0 V | ≤ 1000 nA | 237 | 71 | 604 |
 | off_switch_vmax_lag at 5.0 V | ≤ 100 mV | 27.4 | 26.5 | 33.9 |
-| stopped_clock_open | ≤ 1.2 us | 0.833 | 0.934 | 0.745 |
-| stopped_clock_rail | ≤ 0.7 V | 0.668 | 0.669 | 0.657 |
-| reference_settle | ≤ 1000 ns | 488 | 589 | 397 |
+| stopped_clock_open | ≤ 1.2 us | 0.829 | 0.941 | 0.719 |
+| stopped_clock_rail | ≤ 0.7 V | 0.665 | 0.670 | 0.653 |
+| reference_settle | ≤ 1000 ns | 524 | 626 | 426 |
 | decision_wrong, decision_invalid | 0 | 0, 0 | 0, 0 | 0, 0 |
 | sequencer_cases (Icarus), logic_reset (Icarus) | 0 | 0, 0 | | |
 | pulse_energy, phase_charge, model_agreement (model), logic_bench, flow_setup, flow_hold, flow_violations | | pending: the model, the logic bench and the flow are not built yet | | |
 
-Every whole-channel deck printed no invalid decision.
+Every whole-channel deck printed no invalid decision. turn_on_channel (`benches/turn_on_channel.sp`) runs the
+whole channel for 160 us (300 us in state 3) from three rail states, at 0.1% relative tolerance with
+ngspice's own absolute tolerances and a 5 ns largest step, and `scripts/window_timing.py` times every window
+after 20 us from the coil's crossing of its rail to the switch closing. A close with no crossing within half a
+coil cycle counts as 4,000 ns. The start-up mode's timed windows are not fired by the comparator, so they are
+counted apart and left out. In mismatch sample 7 the channel never left its start-up mode and made 20 of them
+(pending item startup_timed_windows).
 
 ### Drawn cells
 
 The comparator and the two switch drivers (rail_0v6's has a shorter one-shot resistor) are drawn by the
-Magic scripts in `layout/` with the kit's device generators. The comparator's input pairs are split
-into units in a dummy, A, B, B, A, dummy row, both dividers are interleaved arrays of 66 um and 120 um
-units with a shorted dummy at each end, and every device and each block has a guard ring. Figures from
-`signoff run` of `signoff/comparator.toml` and `signoff/switch_driver.toml` in the CI run of commit
-5e96be7, on the extracted netlists (capacitance only). Both configurations end SIGNOFF PASS, with DRC
-clean in KLayout's deck and Magic's full rules, LVS matched, and their planted faults caught (a gate stub
-dropped on the comparator's bias track fails LVS, and the phase lead moved to the reference divider
-fails turn_on, which read 81 to 116 ns at the six corner and coil cases).
+Magic scripts in `layout/` with the kit's device generators. The comparator has two self-biased Bazes
+stages. The first compares the divided coil with the divided reference and is loaded onto its own bias
+node through 190 kOhm, and the second compares the first stage's output with that bias node, so that the
+comparator switches at the first stage's own balance. The first stage's input pairs are split into units
+in a dummy, A, B, B, A, dummy row, the second stage's pairs sit side by side beside it, the dividers are
+interleaved arrays of 66 um and 120 um units with a shorted dummy at each end, the load is a row of six
+66 um units, and every device and each block has a guard ring. Figures from `signoff run` of
+`signoff/comparator.toml` and `signoff/switch_driver.toml` in the CI run of commit 2689548, on the
+extracted netlists (capacitance only). Both configurations end SIGNOFF PASS, with DRC clean in KLayout's
+deck and Magic's full rules, LVS matched, and their planted faults caught (a gate stub dropped on the
+comparator's bias track fails LVS, and the phase lead moved to the reference divider fails turn_on, which
+read 61 to 89 ns at the six corner and coil cases).
 
 | Cell | Area | Wiring | Row | tt | ss | ff |
 |---|---|---|---|---|---|---|
-| comparator | 22,174 um² | 397 fF | comparator_loop, ≥ 45 deg | 63.9 | 65.0 | 63.8 |
-| switch_driver, switch_driver_0v6 | 15,060 and 14,434 um² | 493 and 492 fF | turn_on with the schematic comparator, ≤ 40 ns (4.0 / 5.0 V) | 21.6 / 20.0 | 25.8 / 27.3 | 23.7 / 20.8 |
+| comparator | 23,978 um² | 462 fF | comparator_loop, ≥ 45 deg | 60.4 | 61.6 | 61.1 |
+| switch_driver, switch_driver_0v6 | 15,060 and 14,434 um² | 493 and 492 fF | turn_on with the schematic comparator, ≤ 40 ns (4.0 / 5.0 V) | 14.5 / 12.6 | 25.7 / 21.2 | 7.8 / 8.3 |
 
 The channel's configuration simulates both drawn cells in every deck that holds them. The drivers'
 netlists are signoff's extraction with each transistor's fingers merged into one instance with m
@@ -103,39 +116,44 @@ analysis for regulate at tt against 1,874 s, `signoff sim` on commit 03a44e0), a
 the schematic costs (table below). The comparator's netlist is signoff's extraction with its unit devices
 kept apart for their mismatch and its single transistors given their schematic names
 (`scripts/name_devices.py`), so that comparator_startup can read the tail's current. signoff matches both
-against the schematics. The extracted wiring moves turn-on by 3 to 14 ns over the corners and peaks
-(33.9 ns at tt and 4.0 V in the CI run above, against 20.2 ns on the schematic in the CI run of 8a629de),
-more than the 5 ns aimed at; the row's 40 ns is met (`doc/failures.md`).
+against the schematics. The extracted wiring moves the comparator's turn-on by 10 to 22 ns over the
+coil's slope and the corners (`benches/comparator_slopes.sp` run by hand on commit 6f74fc1: -38 to 6 ns
+on the schematic, -17 to 17 ns extracted), more than the 5 ns aimed at, so the phase lead is set on the
+extracted netlist (`doc/failures.md`).
 
 ### CPU time of the whole-channel decks
 
-382 transistors in the whole channel (the drawn comparator holds 20 against its schematic's 12, as its
-input pairs are split into units with dummies), 0.1% relative tolerance, no device bypass. Figures from
-each deck's rusage lines at tt in the CI run of commit 5e96be7, with up to 8 decks sharing the 8 cores
-(and the drawn cells' sign-off beside them in the first minutes); the pulse deck ran alone for its last
-57 minutes. An iteration is about twice as slow with 8 decks running as with few: an 800 us slice of the
-start-up deck at tt, run beside one other deck, took 1.25 ms an iteration (262 s for 208,870 iterations,
-416 points a coil cycle, schematic, commit 8a629de).
+388 transistors in the whole channel (the drawn comparator holds 26 against its schematic's 18, as its
+first stage's input pairs are split into units with dummies). The decks run at 0.1% relative tolerance
+with no device bypass, at 0.1 mV absolute and a 50 ns largest step except turn_on_channel, which keeps
+ngspice's own absolute tolerances and a 5 ns step. Figures from each deck's rusage lines at tt in the CI
+run of commit 2689548, with up to 8 decks sharing the 8 cores at first. The pulse deck started 21 s into
+the run and ran alone for its last 16 minutes.
 
 | Deck | Simulated | Time points a coil cycle | Iterations a point | ms an iteration | CPU time |
 |---|---|---|---|---|---|
-| pulse | 10.22 ms | 426 | 4.53 | 2.13 | 5,260 s (88 min) |
-| regulate | 3 ms | 433 | 4.56 | 2.55 | 1,889 s |
-| startup | 2 ms | 533 | 4.03 | 2.70 | 1,449 s |
-| quiescent | 1 ms | 468 | 4.33 | 2.67 | 676 s |
-| window_charge | 0.7 ms | 480 | 4.26 | 3.27 | 585 s |
-| window_limit | 0.4 ms | 490 | 4.24 | 2.69 | 279 s |
-| stopped_clock | 0.12 ms | 351 | 4.52 | 2.95 | 70 s |
+| pulse | 10.22 ms | 435 | 4.84 | 0.95 | 2,549 s (42 min) |
+| regulate | 3 ms | 443 | 4.87 | 1.05 | 852 s |
+| startup | 2 ms | 536 | 4.06 | 1.15 | 625 s |
+| quiescent | 1 ms | 463 | 4.47 | 0.93 | 239 s |
+| turn_on_channel, state 3 | 0.3 ms | 2,173 | 2.91 | 0.93 | 220 s |
+| turn_on_channel, state 1 | 0.16 ms | 2,112 | 2.82 | 0.92 | 109 s |
+| window_charge | 0.7 ms | 461 | 4.40 | 0.88 | 156 s |
+| window_limit | 0.4 ms | 502 | 4.48 | 0.84 | 95 s |
+| stopped_clock | 0.12 ms | 348 | 4.51 | 1.07 | 25 s |
 
-The CI run took 6,020 s of wall time (1 h 40 min 20 s) and 23,671 s of CPU (6 h 35 min, user and
-system), against the 100 minutes aimed at for CI and the plan's 25 CPU minutes for the pulse deck. Both
-are missed, CI by 20 s. The cause is the cost of a time point: the decks take 350 to 530 points a coil
+The CI run took 2,573 s of wall time (42 min 53 s) and 13,039 s of CPU (3 h 37 min, user and system),
+within the 100 minutes aimed at for CI but over the specification's 30 minutes and the plan's 25 CPU
+minutes for the pulse deck. The decks take as many time points a coil cycle as in the CI run of 5e96be7
+(426 for the pulse, 433 for regulate), but each iteration cost 0.95 to 1.15 ms against 2.1 to 3.3 ms
+there, so the machine or its load, not the circuit, made most of the difference; compare decks by time
+points and iterations. The cost of a time point is the limit: the decks take 350 to 540 points a coil
 cycle, most of them within a few hundred ns of the sequencer's edges and the latch's decisions, at 4 to
-4.6 iterations a point, and the pulse runs 1,278 coil cycles. A 150 us slice of the pulse deck at tt
+4.9 iterations a point, and the pulse runs 1,278 coil cycles. A 150 us slice of the pulse deck at tt
 (schematic, commit ff51b36, two other decks beside it) spent 74% of its time evaluating devices and
 rejected 19% of its time points (8,323 points, 444 a coil cycle, 4.5 iterations a point). signoff starts
-the benches in the order of the locked rows, so the pulse deck started 12.5 minutes into the run, after
-the turn_on, window_charge and threshold runs with their mismatch samples, and it then set the wall time.
+the benches in the order of the rows, and the whole-channel rows come first, so the pulse deck starts
+when the run starts and sets the wall time.
 
 ## Using it
 
@@ -152,7 +170,10 @@ judges every row of `signoff/kiers.limits.toml`. Its last line is the verdict, a
 | `make test` | Builds everything from source, runs the project's own tests, prints `signoff/pending`, and runs `signoff run` on every configuration in `signoff/` |
 
 `.ci/run` installs what the run needs and calls `make test`. The runs that CI cannot carry are make
-targets, each of which writes its record in `doc/`, failures too:
+targets, each of which writes its record in `doc/`, failures too. Each record names the commit it ran
+on, and the records of `make crossings`, `make well_charge`, `make startup_offsets` and `make
+startup_long` were made with the single-stage comparator and have not been run again since the second
+stage was added:
 
 | Command | Record | What it runs |
 |---|---|---|
@@ -173,6 +194,6 @@ targets, each of which writes its record in `doc/`, failures too:
 | `benches/` | Plain ngspice decks, one a bench; `channel.inc` is the coil, rails, electrode and commands shared by the whole-channel decks |
 | `layout/` | Magic Tcl scripts that draw the comparator and the switch drivers |
 | `signoff/` | The configurations (the channel and the two drawn cells), the locked limits and the pending list |
-| `scripts/` | Power estimate of the sequencer, the quiescent sum, the wrapper that runs a sequencer testbench for signoff, the drawn cells' netlists for the channel, the test runner, the runs outside CI and their records, and the layout pictures |
+| `scripts/` | Power estimate of the sequencer, the quiescent sum, the turn-on of every window in the whole channel (`window_timing.py`), the wrapper that runs a sequencer testbench for signoff, the drawn cells' netlists for the channel, the test runner, the runs outside CI and their records, and the layout pictures |
 | `tests/` | Unit tests of the scripts, the sequencer's Icarus testbenches, the decks and patches of the runs outside CI (`tests/cases/`) and the planted faults (`tests/faults/`) |
 | `doc/` | Design review table, design failures, the records of the runs outside CI and the layout pictures |

@@ -500,6 +500,9 @@ fall of phase, most with no crossing of their rail, which the bench counted as 4
 are not fired by the comparator, so the bench now tells them by dir, which the sequencer turns over
 every clock period only in them, counts them apart and leaves them out of the turn-on figures. Their
 own fault stands in the pending list.
+In the CI run of 2689548 every turn-on row was met: turn_on_channel read 23.4 ns at worst (ss, state
+3), turn_on_channel_bleed 15.3 ns (ff), the ten mismatch samples at ff 18.8 to 36.3 ns, and turn_on
+20.9 ns.
 The bench's step and tolerance were checked at ff in state 3: 0.01% relative tolerance on the old
 comparator, and a 2.5 ns largest step on the new one, moved no window by more than 0.2 ns (plain
 ngspice on the decks that `signoff sim` wrote).
