@@ -478,7 +478,7 @@ times no bleed.
 The cause was the first stage's output. Before a rising crossing amp sat at its lower limit, about
 1.0 V, and before a falling one near 3.2 V, while inv1 switched near 1.65 V. With a few millivolts at
 the inputs the amplifier's small differential current had to slew amp's 25 to 30 fF over that
-distance, and the lead's advance, proportional to the slope, is smallest where the slope is. On
+distance, and the phase lead's advance, proportional to the slope, is smallest where the slope is. On
 `benches/comparator_slopes.sp`, run by hand at ff with the extracted comparator of 223ff7e, a coil peaking
 20 mV above a 3.6 V reference turned out 117 ns after the crossing. Twice the tail current moved that by 4 ns, and taking amp's extracted
 wiring out by 34 ns.
