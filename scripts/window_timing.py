@@ -53,9 +53,8 @@ def column(table, name):
     raise ValueError(f"no column for {name}")
 
 
-def interpolate(time, values, index, level):
-    """Time at which values pass level between points index-1 and index."""
-    before, after = values[index - 1] - level, values[index] - level
+def zero_time(time, index, before, after):
+    """Time at which a difference going from before to after passes zero between points index-1 and index."""
     if after == before:
         return time[index]
     return time[index - 1] + (time[index] - time[index - 1]) * (-before) / (after - before)
@@ -85,21 +84,12 @@ def closings(time, gate_n, gate_p, supply):
     for index in range(1, len(time)):
         if closed(index) and not closed(index - 1):
             times = []
-            if gate_n[index] > supply[index] / 2:
-                times.append(_cross(time, index, gate_n[index - 1] - supply[index - 1] / 2,
-                                    gate_n[index] - supply[index] / 2))
-            if gate_p[index] < supply[index] / 2:
-                times.append(_cross(time, index, supply[index - 1] / 2 - gate_p[index - 1],
-                                    supply[index] / 2 - gate_p[index]))
+            for before, after in ((gate_n[index - 1] - supply[index - 1] / 2, gate_n[index] - supply[index] / 2),
+                                  (supply[index - 1] / 2 - gate_p[index - 1], supply[index] / 2 - gate_p[index])):
+                if after > 0:
+                    times.append(time[index - 1] if before >= 0 else zero_time(time, index, before, after))
             found.append((index, min(times)))
     return found
-
-
-def _cross(time, index, before, after):
-    """Time at which a difference rising from before to after passes zero in interval index."""
-    if before >= 0:
-        return time[index - 1]
-    return time[index - 1] + (time[index] - time[index - 1]) * (-before) / (after - before)
 
 
 def crossing_delay(time, difference, index, close, sign):
@@ -114,13 +104,13 @@ def crossing_delay(time, difference, index, close, sign):
     earlier = value_at(time, seen, close - SLOPE_SPAN)
     slope = (now - earlier) / SLOPE_SPAN
     if now < 0 and slope > 0:
-        return close - (close + (-now) / slope)
+        return now / slope
 
     # last crossing toward the rail's far side within half a coil cycle
     position = index
     while position > 0 and time[position] > close - HALF_CYCLE:
         if seen[position] >= 0 > seen[position - 1]:
-            crossed = interpolate(time, seen, position, 0.0)
+            crossed = zero_time(time, position, seen[position - 1], seen[position])
             if crossed <= close:
                 return close - crossed
         position -= 1
@@ -159,7 +149,7 @@ def measure(table, start):
             if close < start:
                 continue
             if turned_over(time, direction, logic, index, close):
-                results.append((close, rail, "timed", None))
+                results.append((close, rail, "start-up", None))
                 continue
             bleed = direction[index - 1] > logic[index - 1] / 2
             delay = crossing_delay(time, difference, index, close, -1 if bleed else 1)
@@ -169,7 +159,7 @@ def measure(table, start):
 
 def summary(results):
     """Figures of the windows, as (name, value) pairs."""
-    fired = [result for result in results if result[2] != "timed"]
+    fired = [result for result in results if result[2] != "start-up"]
     if not fired:
         raise ValueError("no window fired by the comparator in the timed span")
     crossed = [result for result in fired if result[3] is not None]
@@ -179,11 +169,11 @@ def summary(results):
                ("fills", sum(1 for result in fired if result[2] == "fill")),
                ("bleeds", sum(1 for result in fired if result[2] == "bleed")),
                ("uncrossed", len(fired) - len(crossed)),
-               ("timed", len(results) - len(fired))]
+               ("start_up_windows", len(results) - len(fired))]
     for kind in ("fill", "bleed"):
-        timed = [abs(result[3]) for result in crossed if result[2] == kind]
-        if timed:
-            figures.append((f"{kind}_abs_ns", max(timed) * 1e9))
+        kind_delays = [abs(result[3]) for result in crossed if result[2] == kind]
+        if kind_delays:
+            figures.append((f"{kind}_abs_ns", max(kind_delays) * 1e9))
     figures.append(("delay_abs_ns", max(delays) * 1e9))
     return figures
 
@@ -201,8 +191,8 @@ def main(argv):
         print(f"error: window_timing: {error}", file=sys.stderr)
         return 1
     for close, rail, kind, delay in results:
-        if kind == "timed":
-            print(f"window at {close * 1e6:.3f} us: rail_{rail} start-up timed window, not timed against a crossing")
+        if kind == "start-up":
+            print(f"window at {close * 1e6:.3f} us: rail_{rail} start-up window, left out")
             continue
         timing = "no crossing" if delay is None else f"{delay * 1e9:+.1f} ns"
         print(f"window at {close * 1e6:.3f} us: rail_{rail} {kind}, {timing}")

@@ -145,9 +145,9 @@ def test_start_up_window_is_left_out(tmp_path):
         toggles += [(1500 + 100 * step, toggles[-1][1]), (1500.5 + 100 * step, 1.8 - toggles[-1][1])]
     closes = [(1, "n", rising(1.2) + 40), (3, "n", 2010)]
     results = timed(tmp_path, RISE, closes, toggles)
-    assert [result[1:3] for result in results] == [("1v2", "fill"), ("2v4", "timed")]
+    assert [result[1:3] for result in results] == [("1v2", "fill"), ("2v4", "start-up")]
     summary = figures(results)
-    assert (summary["windows"], summary["timed"], summary["uncrossed"]) == (1, 1, 0)
+    assert (summary["windows"], summary["start_up_windows"], summary["uncrossed"]) == (1, 1, 0)
     assert summary["delay_abs_ns"] == pytest.approx(40, abs=1)
 
 
@@ -155,7 +155,7 @@ def test_dir_set_long_before_is_timed(tmp_path):
     direction = [(0, 0.0), (200, 0.0), (200.5, 1.8)]
     results = timed(tmp_path, RISE + [(2000, 4.0), (2400, 0.0)], [(2, "n", 2200 + 20)], direction)
     assert [result[1:3] for result in results] == [("1v8", "bleed")]
-    assert figures(results)["timed"] == 0
+    assert figures(results)["start_up_windows"] == 0
 
 
 def test_only_start_up_windows_fail(tmp_path):
