@@ -39,9 +39,9 @@ rload rail_3v6 0 {load}
 + v(xdut.xrails.gate_p2) v(xdut.xrails.gate_p3) v(xdut.xrails.gate_p4) v(xdut.xrails.gate_p5)
 + v(xdut.dir) v(vdd)
 
-* Windows are timed at 0.1% relative tolerance with ngspice's own absolute tolerances and a 5 ns
-* largest step: at the other whole-channel decks' 0.1 mV and 50 ns the drivers can set on their
-* own, and 0.01% or a 2.5 ns largest step moved no window by more than 0.2 ns.
+* Time windows at 0.1% relative tolerance with ngspice's own absolute tolerances and a 5 ns largest
+* step, finer than the other whole-channel decks. At ff in state 3, 0.01% or a 2.5 ns step moved no
+* window by more than 0.2 ns.
 .options klu bypass=0 reltol=1e-3
 
 .control

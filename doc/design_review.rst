@@ -5,9 +5,10 @@ The plan was reviewed before design work by reviewers who had no part in it. The
 cases through it by hand and reported only faults that they could show. A second reading of the plan
 added cases R1 to R3. The first landing was then read as a netlist and its whole-channel decks rerun,
 which gave DR16 to DR24, and the plan as changed for them was reviewed once more, which gave DR25 to
-DR32. The table keeps each finding, its fix and the bench, row or test that covers it. "Pending" in the
+DR32. A reading of the landing with the drawn cells gave DR33 to DR50, and the table holds those that
+later work covers. T1 was found by the channel's own window bench. The table keeps each finding, its fix and the bench, row or test that covers it. "Pending" in the
 last column means that the covering run is listed in ``signoff/pending`` and does not exist yet.
-Figures are from the schematic.
+Figures are from the schematic unless a row says extracted.
 
 .. list-table::
    :header-rows: 1
@@ -239,8 +240,20 @@ Figures are from the schematic.
      - Minor
      - None needed; the well-charge run measures the diodes' charge.
      - ``make well_charge``: 0.34 nC a cycle at 5.0 V with the short, against 3.3 to 4.3 nC with no sink
+   * - DR33
+     - turn_on times gate_n at every rail, which cannot conduct at rail_3v6, and times no bleed.
+     - Serious
+     - turn_on_channel times each window on whichever of gate_n and gate_p switches first, fills and
+       bleeds, in the whole channel. ``benches/turn_on.sp`` itself still times gate_n on fills only.
+     - Rows turn_on_channel and turn_on_channel_bleed
+   * - DR34
+     - Turn-on mismatch is shown only at tt, where it is not the worst.
+     - Serious
+     - Ten mismatch samples at ff in the whole channel, and the phase lead set on the extracted netlist.
+       The dividers' mismatch is not reduced.
+     - Row turn_on_channel_mismatch: 36.3 ns at worst (extracted, CI run of 2689548)
    * - T1
-     - In the whole channel at ff, rail_3v6's fills close 47 to 51 ns and its bleeds 50 ns after slow
+     - At ff (extracted, 223ff7e) rail_3v6's fills close 47 to 51 ns and bleeds 50 ns after slow
        crossings.
      - Serious
      - amp loaded onto bias, a second Bazes stage against bias, 218 fF lead.

@@ -480,20 +480,21 @@ The cause was the first stage's output. Before a rising crossing amp sat at its 
 the inputs the amplifier's small differential current had to slew amp's 25 to 30 fF over that
 distance, and the phase lead's advance, proportional to the slope, is smallest where the slope is. On
 `benches/comparator_slopes.sp`, run by hand at ff with the extracted comparator of 223ff7e, a coil peaking
-20 mV above a 3.6 V reference turned out 117 ns after the crossing. Twice the tail current moved that by 4 ns, and taking amp's extracted
-wiring out by 34 ns.
+20 mV above a 3.6 V reference turned out 117 ns after the crossing. In trial decks with the same coil
+waveform, twice the tail current moved it by 4 ns on the schematic, and taking amp's wiring out of the
+extracted netlist by 34 ns.
 The comparator now loads amp onto bias through 190 kOhm (xr_load), which holds the first stage's gain
 to about 8 with its pole near 3 MHz, and a second Bazes stage compares amp with bias, so that the
 threshold sits at the first stage's own balance. The faster comparator needed less lead, so xc_lead
 went from 290 fF to 218 fF, set on the extracted netlist. The same bench then read -17 to 17 ns over
-every slope, both directions and the three corners on the new extracted netlist (-38 to 6 ns on the
-schematic), and turn_on_channel at ff read 19.5 ns
-in state 3 and 15.3 ns in state 2, 12.0 to 17.0 ns in three mismatch samples of state 2 (`signoff sim`
-on the extracted cells). The second stage adds its own self-bias loop, which comparator_loop opens at
+every slope, both directions and the three corners on the extracted netlist of commit 6f74fc1 (-38 to
+6 ns on its schematic), and turn_on_channel at ff read 19.5 ns in state 3 and 15.3 ns in state 2, and
+12.0 to 17.0 ns in three mismatch samples of state 2 (`signoff sim` on the extracted cells of 6f74fc1). The second stage adds its own self-bias loop, which comparator_loop opens at
 rstrap2 and comparator_startup follows through xp_tail2.
-The load and the second stage raise the comparator's average draw on that bench from 13.9 to 17.7 uA
-at tt, most of it while the first stage is driven hard. A 120 kOhm load was flatter over slope but
-drew 2 uA more, and 480 kOhm left slow crossings 30 ns later than steep ones.
+The load and the second stage raise the quiescent figure at tt from 100.0 uW (CI run of 5e96be7) to
+113.8 uW (CI run of 2689548). In trials on the schematic with the same coil waveforms (decks not kept),
+a 120 kOhm load was flatter over slope but drew 2 uA more from rail_3v6, and 480 kOhm left slow
+crossings 30 ns later than steep ones.
 In the first CI run of the bench, one of the ten mismatch samples at ff stayed in the start-up mode,
 because rail_3v6 never read at its service tap, and its 20 timed windows closed a fixed time after the
 fall of phase, most with no crossing of their rail, which the bench counted as 4,000 ns. Those windows
@@ -506,5 +507,21 @@ In the CI run of 2689548 every turn-on row was met: turn_on_channel read 23.4 ns
 The bench's step and tolerance were checked at ff in state 3: 0.01% relative tolerance on the old
 comparator, and a 2.5 ns largest step on the new one, moved no window by more than 0.2 ns (plain
 ngspice on the decks that `signoff sim` wrote).
-The extracted wiring still moves turn-on by 10 to 22 ns on that bench, most of it from ref_div's
-44 fF (about half), against the plan's 5 ns, and stands in the pending list.
+The extracted wiring still moves turn-on on `benches/comparator_slopes.sp` by 10 to 22 ns, about half
+of it from ref_div's 44 fF, against the plan's 5 ns, and stands in the pending list.
+
+## Second comparator stage in the layout
+- Run along bias's existing PMOS track to the second stage, bias ran 30 um beside coil_div's track,
+  which goes on to xc_lead, and the coupling from bias to coil_div rose from 10.1 to 12.4 fF. The
+  second stage now takes bias on a height of its own (10.5 fF).
+- xr_load's units fit only in the array row, about 32 um above amp's track. Laid along the channel
+  under the arrays, amp would have run beside coil_div and ref_div, so its end drops straight down
+  and the second stage is placed from the load's unit positions.
+- The planted fault that moves the phase lead to the reference divider routes xc_lead's bottom plate
+  onto ref_div's PMOS-channel height. Giving that height to a second-stage net would have shorted it
+  to ref_div in the patched copy only, so the fault would have stopped matching its schematic. The
+  height stays free right of the pairs.
+- Widening xc_lead to 9 um gave 6 Magic DRC errors (MIM spacing to via2 and metal3), because the
+  bottom plate's tap was placed from a width of 7 um written into the script. The tap now follows
+  the capacitor's width.
+
