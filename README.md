@@ -40,7 +40,7 @@ and again at each of its turns until a reading finds it at its target.
 
 ## Results
 
-Every figure below is from `signoff run signoff/kiers.toml` in the CI run of commit 2689548 on
+Every figure below is from `signoff run signoff/kiers.toml` in the CI run of commit fd8afc7 on
 2026-12-23 (`.ci/run` on a fresh clone with `shared/` beside it, on this 8-core machine), read from
 `build/signoff/kiers/report.json` and the decks' logs. The comparator and both switch drivers are
 simulated from their extracted netlists (capacitance only, `make extracted`) in every deck that holds
@@ -96,7 +96,7 @@ comparator switches at the first stage's own balance. The first stage's input pa
 in a dummy, A, B, B, A, dummy row, the second stage's pairs sit side by side beside it, the dividers are
 interleaved arrays of 66 um and 120 um units with a shorted dummy at each end, the load is a row of six
 66 um units, and every device and each block has a guard ring. Figures from `signoff run` of
-`signoff/comparator.toml` and `signoff/switch_driver.toml` in the CI run of commit 2689548, on the
+`signoff/comparator.toml` and `signoff/switch_driver.toml` in the CI run of commit fd8afc7, on the
 extracted netlists (capacitance only). Both configurations end SIGNOFF PASS, with DRC clean in KLayout's
 deck and Magic's full rules, LVS matched, and their planted faults caught (a gate stub dropped on the
 comparator's bias track fails LVS, and the phase lead moved to the reference divider fails turn_on, which
@@ -128,24 +128,24 @@ first stage's input pairs are split into units with dummies). The decks run at 0
 with no device bypass, at 0.1 mV absolute and a 50 ns largest step except turn_on_channel, which keeps
 ngspice's own absolute tolerances and a 5 ns step. Figures from each deck's rusage lines at tt in the CI
 run of commit 2689548, with up to 8 decks sharing the 8 cores at first. The pulse deck started 21 s into
-the run and ran alone for its last 16 minutes.
+the run and ran alone for its last 17 minutes.
 
 | Deck | Simulated | Time points a coil cycle | Iterations a point | ms an iteration | CPU time |
 |---|---|---|---|---|---|
-| pulse | 10.22 ms | 435 | 4.84 | 0.95 | 2,549 s (42 min) |
-| regulate | 3 ms | 443 | 4.87 | 1.05 | 852 s |
-| startup | 2 ms | 536 | 4.06 | 1.15 | 625 s |
-| quiescent | 1 ms | 463 | 4.47 | 0.93 | 239 s |
-| turn_on_channel, state 3 | 0.3 ms | 2,173 | 2.91 | 0.93 | 220 s |
-| turn_on_channel, state 1 | 0.16 ms | 2,112 | 2.82 | 0.92 | 109 s |
+| pulse | 10.22 ms | 435 | 4.84 | 0.95 | 2,545 s (42 min) |
+| regulate | 3 ms | 443 | 4.87 | 0.98 | 795 s |
+| startup | 2 ms | 536 | 4.06 | 1.07 | 580 s |
+| quiescent | 1 ms | 463 | 4.47 | 0.87 | 226 s |
+| turn_on_channel, state 3 | 0.3 ms | 2,173 | 2.91 | 0.90 | 213 s |
+| turn_on_channel, state 1 | 0.16 ms | 2,112 | 2.82 | 0.84 | 100 s |
 | window_charge | 0.7 ms | 461 | 4.40 | 0.88 | 156 s |
-| window_limit | 0.4 ms | 502 | 4.48 | 0.84 | 95 s |
-| stopped_clock | 0.12 ms | 348 | 4.51 | 1.07 | 25 s |
+| window_limit | 0.4 ms | 502 | 4.48 | 0.97 | 109 s |
+| stopped_clock | 0.12 ms | 348 | 4.51 | 0.82 | 19 s |
 
-The CI run took 2,573 s of wall time (42 min 53 s) and 13,039 s of CPU (3 h 37 min, user and system),
+The CI run took 2,569 s of wall time (42 min 49 s) and 12,662 s of CPU (3 h 31 min, user and system),
 within the 100 minutes aimed at for CI but over the specification's 30 minutes and the plan's 25 CPU
 minutes for the pulse deck. The decks take as many time points a coil cycle as in the CI run of 5e96be7
-(426 for the pulse, 433 for regulate), but each iteration cost 0.95 to 1.15 ms against 2.1 to 3.3 ms
+(426 for the pulse, 433 for regulate), but each iteration cost 0.82 to 1.07 ms against 2.1 to 3.3 ms
 there, so the machine or its load, not the circuit, made most of the difference; compare decks by time
 points and iterations. The cost of a time point is the limit: the decks take 350 to 540 points a coil
 cycle, most of them within a few hundred ns of the sequencer's edges and the latch's decisions, at 4 to
