@@ -127,7 +127,7 @@ extracted netlist (`doc/failures.md`).
 first stage's input pairs are split into units with dummies). The decks run at 0.1% relative tolerance
 with no device bypass, at 0.1 mV absolute and a 50 ns largest step except turn_on_channel, which keeps
 ngspice's own absolute tolerances and a 5 ns step. Figures from each deck's rusage lines at tt in the CI
-run of commit 2689548, with up to 8 decks sharing the 8 cores at first. The pulse deck started 21 s into
+run of commit fd8afc7, with up to 8 decks sharing the 8 cores at first. The pulse deck started 21 s into
 the run and ran alone for its last 17 minutes.
 
 | Deck | Simulated | Time points a coil cycle | Iterations a point | ms an iteration | CPU time |
