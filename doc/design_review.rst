@@ -6,7 +6,8 @@ cases through it by hand and reported only faults that they could show. A second
 added cases R1 to R3. The first landing was then read as a netlist and its whole-channel decks rerun,
 which gave DR16 to DR24, and the plan as changed for them was reviewed once more, which gave DR25 to
 DR32. A reading of the landing with the drawn cells gave DR33 to DR50, and the table holds those that
-later work covers. T1 was found by the channel's own window bench. The table keeps each finding, its fix and the bench, row or test that covers it. "Pending" in the
+later work covers. T1 and T2 were found by the channel's own window bench, T2 with the tank started
+from rest. The table keeps each finding, its fix and the bench, row or test that covers it. "Pending" in the
 last column means that the covering run is listed in ``signoff/pending`` and does not exist yet.
 Figures are from the schematic unless a row says extracted.
 
@@ -258,3 +259,9 @@ Figures are from the schematic unless a row says extracted.
      - Serious
      - amp loaded onto bias, a second Bazes stage against bias, 218 fF lead.
      - Rows turn_on_channel, turn_on_channel_bleed and turn_on_channel_mismatch
+   * - T2
+     - At 4.0 V, after lower rails drain the tank, rail_3v6's fill fires at the peak and takes back
+       1.18 nC.
+     - Serious
+     - rail_3v6 is filled only after a quiet look finds the coil above it.
+     - Rows window_charge_drained, window_charge_drained_mismatch, sequencer_cases

@@ -30,6 +30,11 @@ module rail_service (
     localparam logic [4:0] SHORT_MAX = 5'd16;
     localparam logic [5:0] SHORT_LEAD = 6'd30;
     localparam logic [2:0] RAIL_3V6 = 3'd5;
+    // Clock periods after the synchronised fall of phase at which a look must find the coil above
+    // rail_3v6 for its fill to be armed in the next cycle. The fall of phase comes about 0.25 us before
+    // the coil leaves 0 V, and fire is seen two periods late through its synchroniser, so a look passes
+    // a crossing up to about 1.9 us after the coil leaves 0 V, some 0.1 us before a 4.0 V peak.
+    localparam logic [4:0] LOOK_CLOCKS = 5'd20;
 
     // Extra clock periods each rail's window may grow by
     // The longest window must deliver at most 0.8 of the rail's 60 mV band at a 5.0 V peak.
@@ -78,19 +83,27 @@ module rail_service (
     assign phase_rise = phase_sync[1] & ~phase_last;
     assign phase_fall = ~phase_sync[1] & phase_last;
 
-    // Pick the next rail in turn after the last one serviced
+    // Pick the next rail in turn after the last one serviced, rail_3v6 first once a look found it ready
     state_t     state;
     service_t   kind;
     logic [2:0] rail, last_rail;
     logic       pick_found;
     service_t   pick_kind;
     logic [2:0] pick_rail;
+    logic       ready_3v6, looking, filling_3v6, low_3v6;
+
+    assign low_3v6 = low[RAIL_3V6];
 
     always_comb begin
         logic [2:0] candidate;
         pick_found = 1'b0;
         pick_kind  = NONE;
         pick_rail  = '0;
+        if (ready_3v6 && low_3v6) begin
+            pick_found = 1'b1;
+            pick_kind  = FILL;
+            pick_rail  = RAIL_3V6;
+        end
         for (int k = 1; k <= 6; k++) begin
             candidate = (32'(last_rail) + k >= 6) ? 3'(32'(last_rail) + k - 6) : 3'(32'(last_rail) + k);
             if (!pick_found && low[candidate]) begin
@@ -104,6 +117,17 @@ module rail_service (
             end
         end
     end
+
+    // A fill of rail_3v6 whose crossing comes near the coil's peak takes charge back from the rail,
+    // because the tank current turns before its window ends; that happens when the fills of the cycles
+    // before have drained the tank. So rail_3v6's fill is armed only in the cycle after a look: a cycle
+    // with rail_3v6 selected and no switch armed and no short, in which the coil was above rail_3v6
+    // LOOK_CLOCKS periods after the fall of phase. With nothing taken from the tank in between, the
+    // fill's crossing comes no later, as a drained tank grows back toward its steady state, and no short
+    // is raised before the fill. A rail_3v6 that reads low with no such look is given a look in its turn,
+    // and a look that fails passes the turn on, as an arm that never fired does.
+    assign looking     = pick_found && pick_kind == FILL && pick_rail == RAIL_3V6 && !ready_3v6;
+    assign filling_3v6 = pick_found && pick_kind == FILL && pick_rail == RAIL_3V6 && ready_3v6;
 
     // Start-up lasts until rail_3v6 first reads above its service tap. Until then the comparator,
     // which runs from rail_3v6, cannot see the crossings of the low rails, so they are filled a fixed
@@ -163,7 +187,16 @@ module rail_service (
             // that takes the electrode's current during a step is bled again in the next cycle.
             arm_next = 1'b0;
             if (state == ARMED && kind == FILL) last_rail_next = rail;
-            if (pick_found) begin
+            if (looking) begin
+                // select rail_3v6 and arm nothing
+                kind_next      = NONE;
+                rail_next      = RAIL_3V6;
+                last_rail_next = RAIL_3V6;
+                ref_next       = 6'(1) << RAIL_3V6;
+                dir_next       = 1'b0;
+                count_next     = '0;
+                state_next     = IDLE;
+            end else if (pick_found) begin
                 kind_next  = pick_kind;
                 rail_next  = pick_rail;
                 ref_next   = 6'(1) << pick_rail;
@@ -307,7 +340,7 @@ module rail_service (
         for (int k = 0; k < 6; k++)
             settled[k] = (reached_low[k] && last_service[k] == FILL) || (reached_high[k] && last_service[k] == BLEED);
 
-    assign picking        = start_pick && pick_found;
+    assign picking        = start_pick && pick_found && !looking;
     assign history_change = picking || fired || (state == TIMED_DELAY && arm_next && fire_meta)
                          || (state == ARMED && start_pick && kind == FILL) || (|settled);
 
@@ -335,6 +368,36 @@ module rail_service (
                 else
                     extra[pick_rail] <= '0;
                 last_service[pick_rail] <= pick_kind;
+            end
+        end
+    end
+
+    // Look at rail_3v6 in each quiet cycle
+    logic       look_clk, look_active;
+    logic [4:0] look_count;
+    logic       quiet, seen;
+
+    assign ready_3v6   = quiet && seen && ref_sel[RAIL_3V6];
+    // the count runs only while rail_3v6 is selected, as only then can a look pass
+    assign look_active = phase_rise || (quiet && (arm || short))
+                      || (ref_sel[RAIL_3V6] && (phase_high ? look_count != '0 : look_count <= LOOK_CLOCKS));
+
+    clock_gate look_gate (.clk, .enable(!rst_n | look_active), .gated_clk(look_clk));
+
+    always_ff @(posedge look_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            look_count <= '0;
+            quiet      <= 1'b0;
+            seen       <= 1'b0;
+        end else begin
+            if (phase_high) look_count <= '0;
+            else if (look_count <= LOOK_CLOCKS) look_count <= look_count + 5'd1;
+            if (phase_rise) begin
+                quiet <= 1'b1;
+                seen  <= 1'b0;
+            end else begin
+                if (arm || short) quiet <= 1'b0;
+                if (!phase_high && look_count == LOOK_CLOCKS) seen <= fire_sync;
             end
         end
     end
@@ -410,7 +473,8 @@ module rail_service (
                 short_phase <= density_sum[3:0];
                 up_seen     <= surplus_up;
                 down_seen   <= surplus_down;
-                lead_count  <= density_sum[4] ? SHORT_LEAD : '0;
+                // no short before a fill of rail_3v6, so that the tank holds what its look found
+                lead_count  <= (density_sum[4] && !(start_pick && filling_3v6)) ? SHORT_LEAD : '0;
             end else if (lead_count != '0) begin
                 lead_count <= lead_count - 6'd1;
                 if (lead_count == 6'd1) short <= 1'b1;

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Turn-on of every rail switch window in a whole-channel run."""
+"""Turn-on of every rail switch window in a whole-channel run, and the charge of rail_3v6's fills."""
 
 import argparse
 import math
@@ -11,6 +11,8 @@ RAILS = ("0v6", "1v2", "1v8", "2v4", "3v0", "3v6")
 HALF_CYCLE = 4e-6
 SLOPE_SPAN = 10e-9
 FORCED_SPAN = 1e-6
+# charge is counted from the close to 20 ns after the open, as the rail's current settles
+SETTLE_SPAN = 20e-9
 
 
 def read_table(path):
@@ -157,6 +159,62 @@ def measure(table, start):
     return sorted(results)
 
 
+def integral(time, values, begin, end):
+    """Trapezoidal integral of values from begin to end, the ends interpolated."""
+    inside = [index for index in range(len(time)) if begin < time[index] < end]
+    points = [(begin, value_at(time, values, begin))]
+    points += [(time[index], values[index]) for index in inside]
+    points.append((end, value_at(time, values, end)))
+    return sum((later[0] - earlier[0]) * (later[1] + earlier[1]) / 2 for earlier, later in zip(points, points[1:]))
+
+
+def fill_charges(table, start):
+    """Charge into rail_3v6 over each of its fills closed at or after start.
+
+    The table's into_3v6 column is the current into the rail: its capacitor's current plus the
+    bench's load. A fill's charge is counted from its close to 20 ns after its open, or to the next
+    close if that comes first. Returns (close, charge) pairs, the charge None for a fill still
+    closed at the end of the run.
+    """
+    time = table["time"]
+    supply = column(table, "rail_3v6")
+    gate_n = column(table, "xdut.xrails.gate_n5")
+    gate_p = column(table, "xdut.xrails.gate_p5")
+    direction = column(table, "xdut.dir")
+    logic = column(table, "vdd")
+    into = column(table, "into_3v6")
+
+    def closed(index):
+        return gate_n[index] > supply[index] / 2 or gate_p[index] < supply[index] / 2
+
+    found = closings(time, gate_n, gate_p, supply)
+    charges = []
+    for number, (index, close) in enumerate(found):
+        if close < start or direction[index - 1] > logic[index - 1] / 2:
+            continue
+        if turned_over(time, direction, logic, index, close):
+            continue
+        opened = next((position for position in range(index, len(time)) if not closed(position)), None)
+        if opened is None:
+            charges.append((close, None))
+            continue
+        end = time[opened] + SETTLE_SPAN
+        if number + 1 < len(found):
+            end = min(end, found[number + 1][1])
+        end = min(end, time[-1])
+        charges.append((close, integral(time, into, close, end)))
+    return charges
+
+
+def charge_summary(charges):
+    """Figures of rail_3v6's fills, as (name, value) pairs; no smallest charge without a finished fill."""
+    finished = [charge for _, charge in charges if charge is not None]
+    figures = [("fills_3v6", len(finished)), ("fills_3v6_unfinished", len(charges) - len(finished))]
+    if finished:
+        figures.append(("fill_3v6_min_nc", min(finished) * 1e9))
+    return figures
+
+
 def summary(results):
     """Figures of the windows, as (name, value) pairs."""
     fired = [result for result in results if result[2] != "start-up"]
@@ -182,11 +240,18 @@ def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("table", nargs="?", help="wrdata file (default: windows.txt in SIGNOFF_DIR)")
     parser.add_argument("--from", dest="start", type=float, default=0.0, help="first close timed (s)")
+    parser.add_argument("--charge-from", type=float, default=None,
+                        help="first close of rail_3v6 whose fill charge is counted (s); needs an into_3v6 column")
     arguments = parser.parse_args(argv[1:])
     path = arguments.table or Path(os.environ.get("SIGNOFF_DIR", ".")) / "windows.txt"
+    charges = []
     try:
-        results = measure(read_table(path), arguments.start)
+        table = read_table(path)
+        results = measure(table, arguments.start)
         figures = summary(results)
+        if arguments.charge_from is not None:
+            charges = fill_charges(table, arguments.charge_from)
+            figures += charge_summary(charges)
     except (OSError, ValueError) as error:
         print(f"error: window_timing: {error}", file=sys.stderr)
         return 1
@@ -196,6 +261,9 @@ def main(argv):
             continue
         timing = "no crossing" if delay is None else f"{delay * 1e9:+.1f} ns"
         print(f"window at {close * 1e6:.3f} us: rail_{rail} {kind}, {timing}")
+    for close, charge in charges:
+        amount = "still closed at the end of the run, not counted" if charge is None else f"{charge * 1e9:.3f} nC"
+        print(f"rail_3v6 fill at {close * 1e6:.3f} us: {amount}")
     for name, value in figures:
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
     return 0

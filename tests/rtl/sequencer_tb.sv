@@ -10,6 +10,7 @@ module sequencer_tb;
     localparam real SERVICE_MARGIN = 0.0;
     localparam real BLEED_MARGIN = 0.06;
     localparam real TICK = 5.0;
+    localparam real PHASE_LEAD = 250.0;
 
     logic        clk = 1'b0;
     logic        rst_n = 1'b0;
@@ -50,15 +51,17 @@ module sequencer_tb;
         $display("%t check %-52s %s %s", $realtime, name, ok ? "pass" : "FAIL", detail);
     endtask
 
-    // Coil stand-in: phase high is the negative half, coil held at 0 V, and 0 V while shorted
+    // Coil stand-in: phase high is the negative half, coil held at 0 V, and 0 V while shorted. As in the
+    // channel, where coil_rtn passes level_down's threshold before the coil leaves 0 V, phase falls
+    // PHASE_LEAD ahead of the coil's rise.
     real  coil = 0.0;
     logic phase_model = 1'b1;
 
     always #(TICK) begin
         real t;
         t = $realtime - 2 * HALF_CYCLE * $floor($realtime / (2 * HALF_CYCLE));
-        phase_model = t < HALF_CYCLE;
-        coil = (phase_model || short) ? 0.0 : PEAK * $sin(3.14159265 * (t - HALF_CYCLE) / HALF_CYCLE);
+        phase_model = t < HALF_CYCLE - PHASE_LEAD;
+        coil = (t < HALF_CYCLE || short) ? 0.0 : PEAK * $sin(3.14159265 * (t - HALF_CYCLE) / HALF_CYCLE);
     end
     assign phase = phase_model;
 
@@ -160,6 +163,26 @@ module sequencer_tb;
     always @(posedge phase) phase_rise_at = $realtime;
     always @(posedge short) short_rise = $realtime;
     always @(negedge short) short_fall = $realtime;
+
+    // Looks at rail_3v6: positive halves with rail_3v6 selected, nothing armed and no short. Each fill
+    // of rail_3v6 must close in the positive half after such a half, with no short in between.
+    bit half_quiet_3v6 = 1'b0, last_half_quiet_3v6 = 1'b0, short_since_rise = 1'b0;
+    int looks_3v6 = 0, fills_3v6_armed = 0, fills_3v6_closed = 0, fills_3v6_unlooked = 0;
+
+    always @(negedge phase) half_quiet_3v6 = 1'b1;
+    always #(TICK) if (!phase && !(ref_sel[5] && !arm && !short)) half_quiet_3v6 = 1'b0;
+    always @(posedge phase) begin
+        last_half_quiet_3v6 = half_quiet_3v6;
+        if (half_quiet_3v6) looks_3v6++;
+        half_quiet_3v6 = 1'b0;
+        short_since_rise = 1'b0;
+    end
+    always @(posedge short) short_since_rise = 1'b1;
+    always @(posedge arm) if (rst_n && ref_sel[5] && !dir) fills_3v6_armed++;
+    always @(posedge closed[5]) if (!dir) begin
+        fills_3v6_closed++;
+        if (!last_half_quiet_3v6 || short_since_rise) fills_3v6_unlooked++;
+    end
 
     // Decision timing: enable two clocks ahead of the latch and held through it
     int enable_lead_bad = 0;
@@ -330,12 +353,32 @@ module sequencer_tb;
         @(posedge arm);
         #1;
         check("fill armed in the negative half", phase && !dir && ref_sel[5] && !fire);
+        check("fill armed in the cycle after a look at rail_3v6", last_half_quiet_3v6 && !short_since_rise);
         @(negedge arm);
         #1;
         window = arm_fall - fire_rise;
         $sformat(detail, "(%0.0f ns from the crossing)", window);
         check("fill window of two periods with synchroniser", window > 100 && window <= 200, detail);
         check("rail_3v6 filled", fills[5] == 1 && rail[5] > 3.59, $sformatf("(%0.3f V)", rail[5]));
+        wait_coil_cycles(10);
+        settle_rails();
+
+        // A look that finds the coil above rail_3v6 only near its peak arms no fill
+        $display("rail_3v6 crossed only near the coil's peak");
+        first = fills_3v6_armed;
+        count = looks_3v6;
+        // the coil passes rail_3v6 only within 60 ns of its peak
+        offset = 3.59 - PEAK + 0.005;
+        rail[5] = 3.59;
+        wait_coil_cycles(12);
+        check("no fill of rail_3v6 while the coil passes it only near its peak", fills_3v6_armed == first,
+              $sformatf("(%0d fills armed)", fills_3v6_armed - first));
+        check("rail_3v6 looked at again in those cycles", looks_3v6 - count >= 6,
+              $sformatf("(%0d looks in 12 cycles)", looks_3v6 - count));
+        offset = -1e-3;
+        wait_coil_cycles(3);
+        check("rail_3v6 filled once the coil passes it early", fills_3v6_armed > first && rail[5] > 3.59,
+              $sformatf("(%0.3f V)", rail[5]));
         wait_coil_cycles(10);
         settle_rails();
 
@@ -509,6 +552,9 @@ module sequencer_tb;
         check("empty rail forced again within five coil cycles", arm_rise - first_window_end < 5 * 2 * HALF_CYCLE,
               $sformatf("(%0.1f us later)", (arm_rise - first_window_end) / 1000));
         offset = -1e-3;
+
+        check("every fill of rail_3v6 closed after a look, with no short since", fills_3v6_unlooked == 0
+              && fills_3v6_closed > 0, $sformatf("(%0d of %0d fills without)", fills_3v6_unlooked, fills_3v6_closed));
 
         $display("directed_failures = %0d", failed);
         $display("%0d passed, %0d failed", passed, failed);

@@ -240,3 +240,105 @@ def test_bad_table_fails(tmp_path, fault, message):
     assert done.returncode != 0
     assert done.stderr.startswith("error:")
     assert message in done.stderr
+
+
+# Charge of rail_3v6's fills
+
+def write_charge_table(path, windows, into, direction=LOW, end=None):
+    """Write a table with rail_3v6's gate_n closed over each (close, open) window in ns and the
+    current into rail_3v6 given as points in ns and A; the coil sits at 0 V."""
+    gate = [(0, 0.0)]
+    for close, opened in windows:
+        gate += [(close - EDGE / 2, 0.0), (close + EDGE / 2, SUPPLY)]
+        if opened is not None:
+            gate += [(opened - EDGE / 2, SUPPLY), (opened + EDGE / 2, 0.0)]
+    end = end or max(point[0] for point in gate + into + direction) + 100
+    marks = {float(step) for step in range(int(end) + 1)}
+    for points in (gate, into, direction):
+        marks.update(round(point[0], 6) for point in points)
+
+    names = ["time", "v(coil)"] + [f"v(rail_{rail})" for rail in window_timing.RAILS]
+    names += [f"v(xdut.xrails.gate_{side}{number})" for side in "np" for number in range(6)]
+    rows = [" ".join(names + ["v(xdut.dir)", "v(vdd)", "into_3v6"])]
+    for when in sorted(mark for mark in marks if mark <= end):
+        values = [when * 1e-9, 0.0, *LEVELS]
+        values += [0.0] * 5 + [pwl(gate, when)] + [SUPPLY] * 6
+        values += [pwl(direction, when), 1.8, pwl(into, when)]
+        rows.append(" ".join(f"{value:.12e}" for value in values))
+    path.write_text("\n".join(rows) + "\n")
+    return path
+
+
+def charged(tmp_path, windows, into, direction=LOW, start=0.0, end=None):
+    path = write_charge_table(tmp_path / "windows.txt", windows, into, direction, end)
+    return window_timing.fill_charges(window_timing.read_table(path), start)
+
+
+def pulse(begin, finish, current):
+    """A current step from begin to finish in ns, with 0.01 ns edges."""
+    return [(begin - 0.01, 0.0), (begin, current), (finish, current), (finish + 0.01, 0.0)]
+
+
+def test_fill_charge_known_answer(tmp_path):
+    # 10 mA for 200 ns is 2 nC
+    charges = charged(tmp_path, [(1000, 1200)], [(0, 0.0)] + pulse(1000, 1200, 10e-3) + [(3000, 0.0)])
+    assert [close for close, _ in charges] == [pytest.approx(1000e-9, abs=0.2e-9)]
+    assert charges[0][1] == pytest.approx(2e-9, rel=0.01)
+
+
+def test_fill_charge_sign(tmp_path):
+    charges = charged(tmp_path, [(1000, 1200)], [(0, 0.0)] + pulse(1000, 1200, -5e-3) + [(3000, 0.0)])
+    assert charges[0][1] == pytest.approx(-1e-9, rel=0.01)
+
+
+@pytest.mark.parametrize("tail, expected", [(10, 2.1e-9), (40, 2.2e-9)])
+def test_fill_charge_counts_20_ns_after_open(tmp_path, tail, expected):
+    charges = charged(tmp_path, [(1000, 1200)], [(0, 0.0)] + pulse(1000, 1200 + tail, 10e-3) + [(3000, 0.0)])
+    assert charges[0][1] == pytest.approx(expected, rel=0.01)
+
+
+def test_fill_charge_stops_at_next_close(tmp_path):
+    into = [(0, 0.0)] + pulse(1000, 1300, 10e-3) + [(3000, 0.0)]
+    charges = charged(tmp_path, [(1000, 1200), (1210, 1300)], into)
+    assert charges[0][1] == pytest.approx(2.1e-9, rel=0.01)
+    assert charges[1][1] == pytest.approx(0.9e-9, rel=0.01)
+
+
+@pytest.mark.parametrize("first, second", [(3e-3, 1e-3), (1e-3, 3e-3)])
+def test_smallest_fill_in_either_order(tmp_path, first, second):
+    into = [(0, 0.0)] + pulse(1000, 1100, first) + pulse(2000, 2100, second) + [(3000, 0.0)]
+    charges = charged(tmp_path, [(1000, 1100), (2000, 2100)], into)
+    summary = dict(window_timing.charge_summary(charges))
+    assert summary["fills_3v6"] == 2
+    assert summary["fill_3v6_min_nc"] == pytest.approx(0.1, rel=0.01)
+
+
+def test_bleeds_and_early_fills_are_not_counted(tmp_path):
+    direction = [(0, 0.0), (1500, 0.0), (1500.5, 1.8)]
+    into = [(0, 0.0)] + pulse(500, 600, 1e-3) + pulse(1000, 1100, 2e-3) + pulse(2000, 2100, -3e-3) + [(3000, 0.0)]
+    charges = charged(tmp_path, [(500, 600), (1000, 1100), (2000, 2100)], into, direction, start=800e-9)
+    assert len(charges) == 1
+    assert charges[0][1] == pytest.approx(0.2e-9, rel=0.01)
+
+
+def test_fill_still_closed_at_the_end(tmp_path):
+    charges = charged(tmp_path, [(1000, None)], [(0, 0.0)] + pulse(1000, 1500, 1e-3), end=1500)
+    assert charges == [(pytest.approx(1000e-9, abs=0.2e-9), None)]
+    summary = dict(window_timing.charge_summary(charges))
+    assert summary == {"fills_3v6": 0, "fills_3v6_unfinished": 1}
+
+
+def test_command_prints_fill_charges(tmp_path):
+    write_charge_table(tmp_path / "windows.txt", [(1000, 1200)], [(0, 0.0)] + pulse(1000, 1200, 10e-3) + [(3000, 0.0)])
+    done = run("--charge-from", "0", env={**os.environ, "SIGNOFF_DIR": str(tmp_path)})
+    assert done.returncode == 0, done.stderr
+    assert "rail_3v6 fill at 1.000 us: 2.000 nC" in done.stdout
+    assert "fill_3v6_min_nc = 2\n" in done.stdout
+
+
+def test_charge_without_its_column_fails(tmp_path):
+    write_table(tmp_path / "windows.txt", RISE, [(5, "n", rising(3.6) + 20)])
+    assert run(tmp_path / "windows.txt").returncode == 0
+    done = run(tmp_path / "windows.txt", "--charge-from", "0")
+    assert done.returncode != 0
+    assert "into_3v6" in done.stderr

@@ -31,7 +31,12 @@ answer. Each tap keeps its last two valid answers, and a rail is serviced only o
 the newer taken after the rail's last window. At the rise of phase the sequencer picks the next rail in
 turn that is out of its band, selects it as the comparator's reference and arms a fill for the rising
 crossing or a bleed for the falling one; a bleed is armed only near the coil's peak, a quarter cycle
-after the fall of phase, so that its driver does not wait armed through the rising slope. Surplus link power at high coil peaks is removed by shorting the
+after the fall of phase, so that its driver does not wait armed through the rising slope. rail_3v6 is
+filled only in the cycle after a look: a cycle with rail_3v6 selected, nothing armed and no short, in
+which the coil was above rail_3v6 20 clock periods after the fall of phase, about 1.9 us after the coil
+leaves 0 V. A low rail_3v6 with no such look is given one in its turn, and a passed look gives it the next
+cycle, with no short before it, so that its fill never fires at a peak that barely passes the rail,
+where the tank current turns before the window ends. Surplus link power at high coil peaks is removed by shorting the
 tank at its zero crossing in a number of cycles in sixteen, a level stepped by rail_3v6's readings, and
 rail_3v6 is bled back into its band when the diodes lift it. No rail is serviced before rail_3v6's
 first reading. While rail_3v6 reads below its service tap, every other rail that reads low is filled a
@@ -80,8 +85,11 @@ names; the rows of the model, the logic bench and the flow stand in `signoff/pen
 
 Every whole-channel deck printed no invalid decision. turn_on_channel (`benches/turn_on_channel.sp`) runs the
 whole channel for 160 us (300 us in state 3) from three rail states, at 0.1% relative tolerance with
-ngspice's own absolute tolerances and a 5 ns largest step, and `scripts/window_timing.py` times every window
-after 20 us from the coil's crossing of its rail to the switch closing. A close with no crossing within half a
+ngspice's own absolute tolerances and a 5 ns largest step; in states 1 and 2 the tank starts in its steady
+state with the coil 0.03% slow against the clock, and in state 3 from rest at 125 kHz.
+`scripts/window_timing.py` times every window after 20 us from the coil's crossing of its rail to the
+switch closing, and integrates the current into rail_3v6 (its capacitor's and the bench's load) over each
+of rail_3v6's fills from its close to 20 ns after it opens (window_charge_drained). A close with no crossing within half a
 coil cycle counts as 4,000 ns. The start-up mode's timed windows are not fired by the comparator, so they are
 counted apart and left out. In mismatch sample 7 the channel never left its start-up mode and made 20 of them
 (pending item startup_timed_windows).
@@ -194,6 +202,6 @@ stage was added:
 | `benches/` | Plain ngspice decks, one a bench; `channel.inc` is the coil, rails, electrode and commands shared by the whole-channel decks |
 | `layout/` | Magic Tcl scripts that draw the comparator and the switch drivers |
 | `signoff/` | The configurations (the channel and the two drawn cells), the locked limits and the pending list |
-| `scripts/` | Power estimate of the sequencer, the quiescent sum, the turn-on of every window in the whole channel (`window_timing.py`), the wrapper that runs a sequencer testbench for signoff, the drawn cells' netlists for the channel, the test runner, the runs outside CI and their records, and the layout pictures |
+| `scripts/` | Power estimate of the sequencer, the quiescent sum, the turn-on of every window in the whole channel and rail_3v6's fill charge (`window_timing.py`), the wrapper that runs a sequencer testbench for signoff, the drawn cells' netlists for the channel, the test runner, the runs outside CI and their records, and the layout pictures |
 | `tests/` | Unit tests of the scripts, the sequencer's Icarus testbenches, the decks and patches of the runs outside CI (`tests/cases/`) and the planted faults (`tests/faults/`) |
 | `doc/` | Design review table, design failures, the records of the runs outside CI and the layout pictures |

@@ -525,3 +525,23 @@ of it from ref_div's 44 fF, against the plan's 5 ns, and stands in the pending l
   bottom plate's tap was placed from a width of 7 um written into the script. The tap now follows
   the capacitor's width.
 
+
+## rail_3v6 filled at a peak that barely passes it
+With the rails started just off their bands, rail_3v6 loaded by 24 kOhm and the tank started from
+rest at a 4.0 V peak, the lower rails' services came while the tank built up, and at rail_3v6's turn
+the coil passed rail_3v6 by only a few millivolts, 2.04 to 2.06 us after leaving 0 V, at its peak. The
+fill was armed whatever the tank held, the comparator fired at the peak, and the window, counted from
+fire in clock periods, stayed closed while the tank current turned: the fill took 0.20 nC (ss), 0.12 nC
+(tt) and 1.18 nC (ff) back from rail_3v6, and its close was timed -57.7 ns (ss) and with no crossing
+(ff). The window bench had started the tank in its steady state with the coil 0.03% slow, and there the
+same rails gave fills of 3.5 to 7.1 nC; started from rest, the fault showed at every corner, and 0.01%
+relative tolerance moved no fill's charge by more than 1 pC at ff (plain ngspice on the decks that
+`signoff sim` wrote, extracted comparator and drivers).
+rail_3v6's fill is now armed only in the cycle after a look: a cycle with rail_3v6 selected, nothing
+armed and no short, in which the coil was above rail_3v6 20 clock periods after the synchronised fall
+of phase, about 1.9 us after the coil leaves 0 V. Nothing is taken from the tank in between, so the
+fill crosses no later, and the short is held off before it. A first cut looked at 17 periods and, as
+the fall of phase comes about 0.25 us before the coil leaves 0 V, asked for a crossing by 1.5 us: at ff
+no look passed from 200 to 300 us and rail_3v6 got no fill. At 20 periods the bench's smallest
+rail_3v6 fill in state 3 is 2.92 nC (ss), 3.40 nC (tt) and 3.39 nC (ff), and every window's turn-on is
+within 22.6 ns.
