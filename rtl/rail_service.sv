@@ -50,8 +50,8 @@ module rail_service (
     // Clock periods of a forced start-up window
     // A forced window takes the tank's current, about 0.1 A, for as long as it lasts, on top of the
     // tuning capacitor's charge at closure, so the windows grow with the rail's target, giving the
-    // higher rails, which need the most charge, the longest. These windows are given only while rail_3v6
-    // reads below its service tap.
+    // higher rails, which need the most charge, the longest. These windows are given only in the start-up
+    // mode, from reset until rail_3v6 first reads at its service tap.
     function automatic logic [4:0] forced_clocks(input logic [2:0] k);
         return 5'd2 + 5'(k);
     endfunction

@@ -39,9 +39,11 @@ cycle, with no short before it, so that its fill never fires at a peak that bare
 where the tank current turns before the window ends. Surplus link power at high coil peaks is removed by shorting the
 tank at its zero crossing in a number of cycles in sixteen, a level stepped by rail_3v6's readings, and
 rail_3v6 is bled back into its band when the diodes lift it. No rail is serviced before rail_3v6's
-first reading. While rail_3v6 reads below its service tap, every other rail that reads low is filled a
-fixed time after the fall of phase whatever the comparator says, for 2 to 6 clock periods by its target,
-and again at each of its turns until a reading finds it at its target.
+first reading. A start-up mode lasts from reset until rail_3v6 first reads at its service tap: in it, every
+other rail that reads low gets a timed window at each of its turns, a fixed time after the fall of phase
+and 2 to 6 clock periods by its target, whether or not the coil has reached the rail, so that on a rail
+near its target the window takes charge from it. With rail_3v6 loaded at a 4.0 V peak the mode can fail
+to end.
 
 ## Results
 
@@ -70,7 +72,7 @@ names; the rows of the model, the logic bench and the flow stand in `signoff/pen
 | dead_time | ≥ 50 ns | 197 | 197 | 197 |
 | quiescent, at a 4.0 V peak, with the sequencer's OpenSTA estimate (14.1 uW) | ≤ 140 uW | 113.8 | | |
 | regulate, worst rail error through two electrode steps | ≤ 150 mV | 73.1 | 71.9 | 74.7 |
-| startup, slowest rail 2 ms after release | ≥ 25% | 33.2 | 29.6 | 38.4 |
+| startup, slowest rail 2 ms after release (the time to every rail in its band is not given: at ss and 4.0 V the rails were not in their bands 5 ms after release, `doc/startup_long.md`) | ≥ 25% | 33.2 | 29.6 | 38.4 |
 | comparator_startup | ≤ 20 us | 0 | 0 | 0 |
 | comparator_loop, phase margin of both stages' bias loops, extracted | ≥ 45 deg | 60.4 | 61.6 | 61.1 |
 | window_longest, longest window on rail_0v6 to rail_3v0 as a share of the band | ≤ 80% | 59.6 | 59.7 | 62.8 |
@@ -180,8 +182,8 @@ judges every row of `signoff/kiers.limits.toml`. Its last line is the verdict, a
 `.ci/run` installs what the run needs and calls `make test`. The runs that CI cannot carry are make
 targets, each of which writes its record in `doc/`, failures too. Each record names the commit it ran
 on, and the records of `make crossings`, `make well_charge`, `make startup_offsets` and `make
-startup_long` were made with the single-stage comparator and have not been run again since the second
-stage was added:
+startup_long` were made with the single-stage comparator, before rail_3v6's fill waited for a look, and
+have not been run again since:
 
 | Command | Record | What it runs |
 |---|---|---|
