@@ -187,22 +187,19 @@ module rail_service (
             // that takes the electrode's current during a step is bled again in the next cycle.
             arm_next = 1'b0;
             if (state == ARMED && kind == FILL) last_rail_next = rail;
-            if (looking) begin
-                // select rail_3v6 and arm nothing
-                kind_next      = NONE;
-                rail_next      = RAIL_3V6;
-                last_rail_next = RAIL_3V6;
-                ref_next       = 6'(1) << RAIL_3V6;
-                dir_next       = 1'b0;
-                count_next     = '0;
-                state_next     = IDLE;
-            end else if (pick_found) begin
+            if (pick_found) begin
                 kind_next  = pick_kind;
                 rail_next  = pick_rail;
                 ref_next   = 6'(1) << pick_rail;
                 dir_next   = 1'b0;
                 count_next = '0;
                 state_next = SETTLE;
+                if (looking) begin
+                    // a look selects rail_3v6, arms nothing and passes the turn on
+                    kind_next      = NONE;
+                    last_rail_next = RAIL_3V6;
+                    state_next     = IDLE;
+                end
             end else begin
                 state_next = IDLE;
             end
