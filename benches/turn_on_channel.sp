@@ -46,7 +46,7 @@ rload rail_3v6 0 {load}
 + v(xdut.xrails.gate_n0) v(xdut.xrails.gate_n1) v(xdut.xrails.gate_n2) v(xdut.xrails.gate_n3)
 + v(xdut.xrails.gate_n4) v(xdut.xrails.gate_n5) v(xdut.xrails.gate_p0) v(xdut.xrails.gate_p1)
 + v(xdut.xrails.gate_p2) v(xdut.xrails.gate_p3) v(xdut.xrails.gate_p4) v(xdut.xrails.gate_p5)
-+ v(xdut.dir) v(vdd) @c3v6[i]
++ v(xdut.dir) v(xdut.arm) v(vdd) @c3v6[i]
 
 * Time windows at 0.1% relative tolerance with ngspice's own absolute tolerances and a 5 ns largest
 * step, finer than the other whole-channel decks. At ff in state 3, 0.01% or a 2.5 ns step moved no
@@ -57,7 +57,7 @@ rload rail_3v6 0 {load}
 tran 5n $&stop_time 0 5n
 rusage time totiter traniter tranpoints
 
-* gates, rails, coil and dir for scripts/window_timing.py, with the current into rail_3v6: its
+* gates, rails, coil, dir and arm for scripts/window_timing.py, with the current into rail_3v6: its
 * capacitor's current plus the bench's load
 let into_3v6 = @c3v6[i] + v(rail_3v6)/$&rail_3v6_load + $&rail_3v6_drain
 set wr_singlescale
@@ -66,6 +66,6 @@ wrdata windows.txt v(coil) v(rail_0v6) v(rail_1v2) v(rail_1v8) v(rail_2v4) v(rai
 + v(xdut.xrails.gate_n0) v(xdut.xrails.gate_n1) v(xdut.xrails.gate_n2) v(xdut.xrails.gate_n3)
 + v(xdut.xrails.gate_n4) v(xdut.xrails.gate_n5) v(xdut.xrails.gate_p0) v(xdut.xrails.gate_p1)
 + v(xdut.xrails.gate_p2) v(xdut.xrails.gate_p3) v(xdut.xrails.gate_p4) v(xdut.xrails.gate_p5)
-+ v(xdut.dir) v(vdd) into_3v6
++ v(xdut.dir) v(xdut.arm) v(vdd) into_3v6
 .endc
 .end

@@ -13,6 +13,10 @@ SLOPE_SPAN = 10e-9
 FORCED_SPAN = 1e-6
 # charge is counted from the close to 20 ns after the open, as the rail's current settles
 SETTLE_SPAN = 20e-9
+# windows last at most 800 ns, so a fill closed within 1 us of the run's end may be cut by it
+END_SPAN = 1e-6
+# a switch that closes within this time of arm's rise was closed by arm, not by the comparator
+ARM_SPAN = 150e-9
 
 
 def read_table(path):
@@ -77,10 +81,21 @@ def value_at(time, values, when):
     return values[low] + share * (values[high] - values[low])
 
 
+def is_closed(gate_n, gate_p, supply, index):
+    """Whether the switch conducts at a point: gate_n above half of rail_3v6 or gate_p below it."""
+    return gate_n[index] > supply[index] / 2 or gate_p[index] < supply[index] / 2
+
+
+def opening(time, gate_n, gate_p, supply, index):
+    """Index of the first open point from index on, or None if the switch stays closed to the end."""
+    return next((position for position in range(index, len(time))
+                 if not is_closed(gate_n, gate_p, supply, position)), None)
+
+
 def closings(time, gate_n, gate_p, supply):
     """Index and time of each close: gate_n above half of rail_3v6 or gate_p below it."""
     def closed(index):
-        return gate_n[index] > supply[index] / 2 or gate_p[index] < supply[index] / 2
+        return is_closed(gate_n, gate_p, supply, index)
 
     found = []
     for index in range(1, len(time)):
@@ -135,12 +150,36 @@ def turned_over(time, direction, logic, index, close):
     return False
 
 
+def armed_at_close(time, arm, logic, index, close):
+    """Whether arm rose within 150 ns before the close.
+
+    A timed window, in the start-up mode or for a rail whose last arm never fired, is armed a fixed
+    time after the fall of phase with dir set so that the driver sets at once, so its switch closes
+    with arm whatever the comparator says. A fired window is armed microseconds ahead of its crossing.
+    """
+    position = index - 1
+    while position >= 0 and time[position] > close - ARM_SPAN:
+        if arm[position] < logic[position] / 2:
+            return True
+        position -= 1
+    return False
+
+
+def timed_window(table, index, close):
+    """Whether a window was closed by the sequencer's timing rather than by the comparator."""
+    time = table["time"]
+    logic = column(table, "vdd")
+    return (turned_over(time, column(table, "xdut.dir"), logic, index, close)
+            or armed_at_close(time, column(table, "xdut.arm"), logic, index, close))
+
+
 def measure(table, start):
     time = table["time"]
     coil = column(table, "coil")
     supply = column(table, "rail_3v6")
     direction = column(table, "xdut.dir")
     logic = column(table, "vdd")
+    column(table, "xdut.arm")
     results = []
     for number, rail in enumerate(RAILS):
         level = column(table, f"rail_{rail}")
@@ -150,8 +189,8 @@ def measure(table, start):
         for index, close in closings(time, gate_n, gate_p, supply):
             if close < start:
                 continue
-            if turned_over(time, direction, logic, index, close):
-                results.append((close, rail, "start-up", None))
+            if timed_window(table, index, close):
+                results.append((close, rail, "timed", None))
                 continue
             bleed = direction[index - 1] > logic[index - 1] / 2
             delay = crossing_delay(time, difference, index, close, -1 if bleed else 1)
@@ -173,8 +212,8 @@ def fill_charges(table, start):
 
     The table's into_3v6 column is the current into the rail: its capacitor's current plus the
     bench's load. A fill's charge is counted from its close to 20 ns after its open, or to the next
-    close if that comes first. Returns (close, charge) pairs, the charge None for a fill still
-    closed at the end of the run.
+    close if that comes first. Returns (close, charge) pairs, the charge None for a fill closed within
+    1 us of the run's end or still closed at it, whose window the end may have cut.
     """
     time = table["time"]
     supply = column(table, "rail_3v6")
@@ -184,18 +223,13 @@ def fill_charges(table, start):
     logic = column(table, "vdd")
     into = column(table, "into_3v6")
 
-    def closed(index):
-        return gate_n[index] > supply[index] / 2 or gate_p[index] < supply[index] / 2
-
     found = closings(time, gate_n, gate_p, supply)
     charges = []
     for number, (index, close) in enumerate(found):
         if close < start or direction[index - 1] > logic[index - 1] / 2:
             continue
-        if turned_over(time, direction, logic, index, close):
-            continue
-        opened = next((position for position in range(index, len(time)) if not closed(position)), None)
-        if opened is None:
+        opened = opening(time, gate_n, gate_p, supply, index)
+        if opened is None or close > time[-1] - END_SPAN:
             charges.append((close, None))
             continue
         end = time[opened] + SETTLE_SPAN
@@ -209,7 +243,7 @@ def fill_charges(table, start):
 def charge_summary(charges):
     """Figures of rail_3v6's fills, as (name, value) pairs; no smallest charge without a finished fill."""
     finished = [charge for _, charge in charges if charge is not None]
-    figures = [("fills_3v6", len(finished)), ("fills_3v6_unfinished", len(charges) - len(finished))]
+    figures = [("fills_3v6", len(finished)), ("fills_3v6_uncounted", len(charges) - len(finished))]
     if finished:
         figures.append(("fill_3v6_min_nc", min(finished) * 1e9))
     return figures
@@ -217,7 +251,7 @@ def charge_summary(charges):
 
 def summary(results):
     """Figures of the windows, as (name, value) pairs."""
-    fired = [result for result in results if result[2] != "start-up"]
+    fired = [result for result in results if result[2] != "timed"]
     if not fired:
         raise ValueError("no window fired by the comparator in the timed span")
     crossed = [result for result in fired if result[3] is not None]
@@ -227,7 +261,7 @@ def summary(results):
                ("fills", sum(1 for result in fired if result[2] == "fill")),
                ("bleeds", sum(1 for result in fired if result[2] == "bleed")),
                ("uncrossed", len(fired) - len(crossed)),
-               ("start_up_windows", len(results) - len(fired))]
+               ("timed_windows", len(results) - len(fired))]
     for kind in ("fill", "bleed"):
         kind_delays = [abs(result[3]) for result in crossed if result[2] == kind]
         if kind_delays:
@@ -256,13 +290,13 @@ def main(argv):
         print(f"error: window_timing: {error}", file=sys.stderr)
         return 1
     for close, rail, kind, delay in results:
-        if kind == "start-up":
-            print(f"window at {close * 1e6:.3f} us: rail_{rail} start-up window, left out")
+        if kind == "timed":
+            print(f"window at {close * 1e6:.3f} us: rail_{rail} timed window, left out")
             continue
         timing = "no crossing" if delay is None else f"{delay * 1e9:+.1f} ns"
         print(f"window at {close * 1e6:.3f} us: rail_{rail} {kind}, {timing}")
     for close, charge in charges:
-        amount = "still closed at the end of the run, not counted" if charge is None else f"{charge * 1e9:.3f} nC"
+        amount = "within 1 us of the end of the run, not counted" if charge is None else f"{charge * 1e9:.3f} nC"
         print(f"rail_3v6 fill at {close * 1e6:.3f} us: {amount}")
     for name, value in figures:
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")

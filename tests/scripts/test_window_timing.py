@@ -40,35 +40,37 @@ def pwl(points, when):
     return points[-1][1]
 
 
-def write_table(path, coil, closes, direction=LOW):
-    """Write a wrdata table, times in ns, each close given as (rail number, "n" or "p", time)."""
+def write_table(path, coil, closes, direction=LOW, length=200, arm=HIGH):
+    """Write a wrdata table, times in ns, each close given as (rail number, "n" or "p", time) and
+    opened length ns later; arm is high throughout unless given."""
     gates = {}
     for number, side, when in closes:
         idle, shut = (0.0, SUPPLY) if side == "n" else (SUPPLY, 0.0)
-        gates[side, number] = [(when - EDGE / 2, idle), (when + EDGE / 2, shut)]
-    end = max([point[0] for point in coil + direction] + [close[2] for close in closes]) + 100
+        gates[side, number] = [(when - EDGE / 2, idle), (when + EDGE / 2, shut),
+                               (when + length - EDGE / 2, shut), (when + length + EDGE / 2, idle)]
+    end = max([point[0] for point in coil + direction + arm] + [close[2] for close in closes]) + 100
 
     # sample every 1 ns and at every corner, so the table holds the shapes exactly
     marks = {float(step) for step in range(int(end) + 1)}
-    for points in [coil, direction, *gates.values()]:
+    for points in [coil, direction, arm, *gates.values()]:
         marks.update(round(point[0], 6) for point in points)
 
     names = ["time", "v(coil)"] + [f"v(rail_{rail})" for rail in window_timing.RAILS]
     names += [f"v(xdut.xrails.gate_{side}{number})" for side in "np" for number in range(6)]
-    rows = [" ".join(names + ["v(xdut.dir)", "v(vdd)"])]
+    rows = [" ".join(names + ["v(xdut.dir)", "v(xdut.arm)", "v(vdd)"])]
     for when in sorted(marks):
         values = [when * 1e-9, pwl(coil, when), *LEVELS]
         for side in "np":
             idle = 0.0 if side == "n" else SUPPLY
             values += [pwl(gates.get((side, number), [(0, idle)]), when) for number in range(6)]
-        values += [pwl(direction, when), 1.8]
+        values += [pwl(direction, when), pwl(arm, when), 1.8]
         rows.append(" ".join(f"{value:.12e}" for value in values))
     path.write_text("\n".join(rows) + "\n")
     return path
 
 
-def timed(tmp_path, coil, closes, direction=LOW, start=0.0):
-    table = window_timing.read_table(write_table(tmp_path / "windows.txt", coil, closes, direction))
+def timed(tmp_path, coil, closes, direction=LOW, start=0.0, arm=HIGH):
+    table = window_timing.read_table(write_table(tmp_path / "windows.txt", coil, closes, direction, arm=arm))
     return window_timing.measure(table, start)
 
 
@@ -145,17 +147,48 @@ def test_start_up_window_is_left_out(tmp_path):
         toggles += [(1500 + 100 * step, toggles[-1][1]), (1500.5 + 100 * step, 1.8 - toggles[-1][1])]
     closes = [(1, "n", rising(1.2) + 40), (3, "n", 2010)]
     results = timed(tmp_path, RISE, closes, toggles)
-    assert [result[1:3] for result in results] == [("1v2", "fill"), ("2v4", "start-up")]
+    assert [result[1:3] for result in results] == [("1v2", "fill"), ("2v4", "timed")]
     summary = figures(results)
-    assert (summary["windows"], summary["start_up_windows"], summary["uncrossed"]) == (1, 1, 0)
+    assert (summary["windows"], summary["timed_windows"], summary["uncrossed"]) == (1, 1, 0)
     assert summary["delay_abs_ns"] == pytest.approx(40, abs=1)
+
+
+@pytest.mark.parametrize("gap, kind", [(20, "timed"), (140, "timed"), (160, "fill"), (2000, "fill")])
+def test_close_soon_after_arm_is_timed(tmp_path, gap, kind):
+    # a timed window with the comparator already high closes with arm, and dir stays put
+    arm = [(0, 0.0), (2500 - gap, 0.0), (2500.5 - gap, 1.8)]
+    results = timed(tmp_path, RISE, [(0, "n", 2500)], arm=arm)
+    assert [result[1:3] for result in results] == [("0v6", kind)]
+    if kind == "timed":
+        with pytest.raises(ValueError, match="no window fired"):
+            window_timing.summary(results)
+    else:
+        assert figures(results)["timed_windows"] == 0
+
+
+def test_dir_turned_inside_a_fired_window_is_timed(tmp_path):
+    # in the start-up mode a fired window's dir turns over in each period after the close
+    toggles = [(0, 0.0), (200, 0.0), (200.5, 1.8)]
+    for step in range(1, 4):
+        toggles += [(2240 + 100 * step, toggles[-1][1]), (2240.5 + 100 * step, 1.8 - toggles[-1][1])]
+    results = timed(tmp_path, RISE + [(2000, 4.0), (2400, 0.0)], [(2, "n", 2220 + 20)], toggles)
+    assert [result[1:3] for result in results] == [("1v8", "bleed")]
+    assert results[0][3] == pytest.approx(20e-9, abs=1e-9)
+
+
+def test_bleed_whose_dir_falls_at_its_open_is_timed(tmp_path):
+    # dir falls with arm 10 ns before the switch opens
+    direction = [(0, 0.0), (200, 0.0), (200.5, 1.8), (2430, 1.8), (2430.5, 0.0)]
+    results = timed(tmp_path, RISE + [(2000, 4.0), (2400, 0.0)], [(2, "n", 2220 + 20)], direction)
+    assert [result[1:3] for result in results] == [("1v8", "bleed")]
+    assert results[0][3] == pytest.approx(20e-9, abs=1e-9)
 
 
 def test_dir_set_long_before_is_timed(tmp_path):
     direction = [(0, 0.0), (200, 0.0), (200.5, 1.8)]
     results = timed(tmp_path, RISE + [(2000, 4.0), (2400, 0.0)], [(2, "n", 2200 + 20)], direction)
     assert [result[1:3] for result in results] == [("1v8", "bleed")]
-    assert figures(results)["start_up_windows"] == 0
+    assert figures(results)["timed_windows"] == 0
 
 
 def test_only_start_up_windows_fail(tmp_path):
@@ -217,6 +250,7 @@ def test_time_running_backwards_fails(tmp_path):
     ("garbled row", "not a row of numbers"),
     ("short row", "fields for"),
     ("missing column", "xdut.dir"),
+    ("missing arm", "xdut.arm"),
     ("no window", "no window"),
 ])
 def test_bad_table_fails(tmp_path, fault, message):
@@ -229,8 +263,8 @@ def test_bad_table_fails(tmp_path, fault, message):
         lines[5][1] = "open"
     elif fault == "short row":
         lines[5].pop()
-    elif fault == "missing column":
-        position = lines[0].index("v(xdut.dir)")
+    elif fault in ("missing column", "missing arm"):
+        position = lines[0].index("v(" + message + ")")
         lines = [fields[:position] + fields[position + 1:] for fields in lines]
     path.write_text("\n".join(" ".join(fields) for fields in lines) + "\n")
     if fault == "missing file":
@@ -259,11 +293,11 @@ def write_charge_table(path, windows, into, direction=LOW, end=None):
 
     names = ["time", "v(coil)"] + [f"v(rail_{rail})" for rail in window_timing.RAILS]
     names += [f"v(xdut.xrails.gate_{side}{number})" for side in "np" for number in range(6)]
-    rows = [" ".join(names + ["v(xdut.dir)", "v(vdd)", "into_3v6"])]
+    rows = [" ".join(names + ["v(xdut.dir)", "v(xdut.arm)", "v(vdd)", "into_3v6"])]
     for when in sorted(mark for mark in marks if mark <= end):
         values = [when * 1e-9, 0.0, *LEVELS]
         values += [0.0] * 5 + [pwl(gate, when)] + [SUPPLY] * 6
-        values += [pwl(direction, when), 1.8, pwl(into, when)]
+        values += [pwl(direction, when), 1.8, 1.8, pwl(into, when)]
         rows.append(" ".join(f"{value:.12e}" for value in values))
     path.write_text("\n".join(rows) + "\n")
     return path
@@ -325,7 +359,17 @@ def test_fill_still_closed_at_the_end(tmp_path):
     charges = charged(tmp_path, [(1000, None)], [(0, 0.0)] + pulse(1000, 1500, 1e-3), end=1500)
     assert charges == [(pytest.approx(1000e-9, abs=0.2e-9), None)]
     summary = dict(window_timing.charge_summary(charges))
-    assert summary == {"fills_3v6": 0, "fills_3v6_unfinished": 1}
+    assert summary == {"fills_3v6": 0, "fills_3v6_uncounted": 1}
+
+
+@pytest.mark.parametrize("close, counted", [(1000, True), (2200, False)])
+def test_fill_near_the_end_is_not_counted(tmp_path, close, counted):
+    # the table ends at 3100 ns; a fill that closes within 1 us of it is left out, though it opened
+    into = [(0, 0.0)] + pulse(close, close + 200, 10e-3) + [(3000, 0.0)]
+    charges = charged(tmp_path, [(close, close + 200)], into)
+    assert (charges[0][1] is not None) == counted
+    if counted:
+        assert charges[0][1] == pytest.approx(2e-9, rel=0.01)
 
 
 def test_command_prints_fill_charges(tmp_path):

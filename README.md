@@ -91,10 +91,14 @@ ngspice's own absolute tolerances and a 5 ns largest step; in states 1 and 2 the
 state with the coil 0.03% slow against the clock, and in state 3 from rest at 125 kHz.
 `scripts/window_timing.py` times every window after 20 us from the coil's crossing of its rail to the
 switch closing, and integrates the current into rail_3v6 (its capacitor's and the bench's load) over each
-of rail_3v6's fills from its close to 20 ns after it opens (window_charge_drained). A close with no crossing within half a
-coil cycle counts as 4,000 ns. The start-up mode's timed windows are not fired by the comparator, so they are
-counted apart and left out. In mismatch sample 7 the channel never left its start-up mode and made 20 of them
-(pending item startup_timed_windows).
+of rail_3v6's fills from its close to 20 ns after it opens, leaving out those that close within 1 us of
+the run's end (window_charge_drained). A close with no
+crossing within half a coil cycle counts as 4,000 ns. Timed windows, which the sequencer closes a fixed
+time after the fall of phase whatever the comparator says (the start-up mode's, and those of a rail whose
+last arm never fired), are not fired by the comparator, so they are counted apart (timed_windows) and left
+out of the turn-on figures; the script tells them by dir turning over in the microsecond before the close
+or by a close within 150 ns of arm's rise. In mismatch sample 7 the channel never left its start-up mode
+and made 17 of them (pending item startup_timed_windows).
 
 ### Drawn cells
 
