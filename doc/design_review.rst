@@ -260,8 +260,7 @@ Figures are from the schematic unless a row says extracted.
      - amp loaded onto bias, a second Bazes stage against bias, 218 fF lead.
      - Rows turn_on_channel, turn_on_channel_bleed and turn_on_channel_mismatch
    * - T2
-     - At 4.0 V, after lower rails drain the tank, rail_3v6's fill fires at the peak and takes back
-       1.18 nC.
+     - At 4.0 V, after lower rails drain the tank, rail_3v6's fill fires at the peak, losing 1.18 nC.
      - Serious
      - rail_3v6 is filled only after a quiet look finds the coil above it.
-     - Rows window_charge_drained, window_charge_drained_mismatch, sequencer_cases
+     - Rows window_charge_drained, window_charge_drained_mismatch (pending), sequencer_cases

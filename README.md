@@ -47,13 +47,14 @@ to end.
 
 ## Results
 
-Every figure below is from `signoff run signoff/kiers.toml` in the CI run of commit fd8afc7 on
+Every figure below is from `signoff run signoff/kiers.toml` in the CI run of commit c863b53 on
 2026-12-23 (`.ci/run` on a fresh clone with `shared/` beside it, on this 8-core machine), read from
-`build/signoff/kiers/report.json` and the decks' logs. The comparator and both switch drivers are
+`build/signoff/kiers/spec/values.csv` and the decks' logs. The comparator and both switch drivers are
 simulated from their extracted netlists (capacitance only, `make extracted`) in every deck that holds
 them, and every other block from its schematic; the rows that hold neither (threshold, decision,
 electrode_ron, dead_time) are schematic only. Every locked transistor row is met at every corner it
-names; the rows of the model, the logic bench and the flow stand in `signoff/pending`.
+names; the rows of the model, the logic bench and the flow stand in `signoff/pending`, with the
+project's row window_charge_drained_mismatch, whose sample 6 had no rail_3v6 fill to measure.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -62,17 +63,19 @@ names; the rows of the model, the logic bench and the flow stand in `signoff/pen
 | turn_on, comparator firing delay at the crossing (4.0 / 5.0 V peak), extracted | ≤ 40 ns | 17.8 / 20.6 | 20.9 / 19.4 | 19.0 / 17.9 |
 | turn_on_mismatch, worst of 10 samples at 4.0 V, extracted | ≤ 40 ns | 20.7 | | |
 | turn_on_stretch (stretch row, gates nothing) | ≤ 15 ns | missed: 20.6 | 20.9 | 19.0 |
-| turn_on_channel, every window of the whole channel at 4.0 V, rail_3v6 loaded (state 1 / state 3) | ≤ 40 ns | 13.7 / 21.3 | 3.5 / 23.4 | 19.4 / 19.5 |
+| turn_on_channel, every window of the whole channel at 4.0 V, rail_3v6 loaded (state 1 / state 3) | ≤ 40 ns | 13.7 / 20.5 | 3.5 / 22.5 | 19.4 / 19.6 |
 | turn_on_channel_bleed, the same over rail_3v6's bleeds at 5.0 V (state 2) | ≤ 40 ns | 11.5 | 6.6 | 15.3 |
-| turn_on_channel_mismatch, worst of 10 samples in state 3 | ≤ 40 ns | | | 36.3 |
-| window_charge, rail_3v6's shortest window at 4.0 V | ≥ 1 nC | 3.97 | 3.86 | 4.08 |
+| turn_on_channel_mismatch, worst of 10 samples in state 3 | ≤ 40 ns | | | 27.5 |
+| window_charge, rail_3v6's shortest window at 4.0 V | ≥ 1 nC | 3.97 | 3.81 | 4.07 |
+| window_charge_drained, rail_3v6's smallest fill in the whole channel at 4.0 V (state 1 / state 3) | ≥ 1 nC | 4.64 / 4.61 | 4.65 / 2.92 | 4.60 / 4.61 |
+| window_charge_drained_mismatch, 10 samples in state 3 | ≥ 1 nC | | | pending: 2.69 to 6.30 in nine samples, none in sample 6 |
 | threshold, ladder tap decision error | ≤ 3% | 0.03 | 0.13 | 0.17 |
 | threshold_mismatch, worst of 30 samples a corner | ≤ 3% | | 1.73 (worst) | |
 | electrode_ron | ≤ 150 Ohm | 70.7 | 72.8 | 66.9 |
 | dead_time | ≥ 50 ns | 197 | 197 | 197 |
-| quiescent, at a 4.0 V peak, with the sequencer's OpenSTA estimate (14.1 uW) | ≤ 140 uW | 113.8 | | |
-| regulate, worst rail error through two electrode steps | ≤ 150 mV | 73.1 | 71.9 | 74.7 |
-| startup, slowest rail 2 ms after release (the time to every rail in its band is not given: at ss and 4.0 V the rails were not in their bands 5 ms after release, `doc/startup_long.md`) | ≥ 25% | 33.2 | 29.6 | 38.4 |
+| quiescent, at a 4.0 V peak, with the sequencer's OpenSTA estimate (14.6 uW) | ≤ 140 uW | 114.4 | | |
+| regulate, worst rail error through two electrode steps | ≤ 150 mV | 73.1 | 71.8 | 74.7 |
+| startup, slowest rail 2 ms after release (the time to every rail in its band is not given: at ss and 4.0 V the rails were not in their bands 5 ms after release, `doc/startup_long.md`) | ≥ 25% | 35.3 | 31.3 | 39.5 |
 | comparator_startup | ≤ 20 us | 0 | 0 | 0 |
 | comparator_loop, phase margin of both stages' bias loops, extracted | ≥ 45 deg | 60.4 | 61.6 | 61.1 |
 | window_longest, longest window on rail_0v6 to rail_3v0 as a share of the band | ≤ 80% | 59.6 | 59.7 | 62.8 |
@@ -141,27 +144,28 @@ extracted netlist (`doc/failures.md`).
 first stage's input pairs are split into units with dummies). The decks run at 0.1% relative tolerance
 with no device bypass, at 0.1 mV absolute and a 50 ns largest step except turn_on_channel, which keeps
 ngspice's own absolute tolerances and a 5 ns step. Figures from each deck's rusage lines at tt in the CI
-run of commit fd8afc7, with up to 8 decks sharing the 8 cores at first. The pulse deck started 21 s into
-the run and ran alone for its last 17 minutes.
+run of commit c863b53, with up to 8 decks sharing the 8 cores at first. The pulse deck started 26 s into
+the run and ran alone for its last 16 minutes.
 
 | Deck | Simulated | Time points a coil cycle | Iterations a point | ms an iteration | CPU time |
 |---|---|---|---|---|---|
-| pulse | 10.22 ms | 435 | 4.84 | 0.95 | 2,545 s (42 min) |
-| regulate | 3 ms | 443 | 4.87 | 0.98 | 795 s |
-| startup | 2 ms | 536 | 4.06 | 1.07 | 580 s |
-| quiescent | 1 ms | 463 | 4.47 | 0.87 | 226 s |
-| turn_on_channel, state 3 | 0.3 ms | 2,173 | 2.91 | 0.90 | 213 s |
-| turn_on_channel, state 1 | 0.16 ms | 2,112 | 2.82 | 0.84 | 100 s |
-| window_charge | 0.7 ms | 461 | 4.40 | 0.88 | 156 s |
-| window_limit | 0.4 ms | 502 | 4.48 | 0.97 | 109 s |
-| stopped_clock | 0.12 ms | 348 | 4.51 | 0.82 | 19 s |
+| pulse | 10.22 ms | 437 | 4.85 | 0.96 | 2,602 s (43 min) |
+| regulate | 3 ms | 443 | 4.87 | 1.17 | 944 s |
+| startup | 2 ms | 555 | 4.07 | 1.33 | 752 s |
+| quiescent | 1 ms | 461 | 4.46 | 0.88 | 225 s |
+| turn_on_channel, state 3 | 0.3 ms | 2,109 | 2.81 | 0.98 | 217 s |
+| turn_on_channel, state 1 | 0.16 ms | 2,115 | 2.84 | 0.92 | 110 s |
+| window_charge | 0.7 ms | 466 | 4.42 | 0.89 | 160 s |
+| window_limit | 0.4 ms | 502 | 4.48 | 0.89 | 100 s |
+| stopped_clock | 0.12 ms | 348 | 4.51 | 0.83 | 20 s |
 
-The CI run took 2,569 s of wall time (42 min 49 s) and 12,662 s of CPU (3 h 31 min, user and system),
+The CI run took 2,637 s of wall time (43 min 57 s, as `.ci/run` prints it) and about 13,800 s of CPU
+(3 h 50 min, user and system of the run's process tree, read from /proc every 2 s),
 within the 100 minutes aimed at for CI but over the specification's 30 minutes and the plan's 25 CPU
 minutes for the pulse deck. The decks take as many time points a coil cycle as in the CI run of 5e96be7
-(426 for the pulse, 433 for regulate), but each iteration cost 0.82 to 1.07 ms against 2.1 to 3.3 ms
+(426 for the pulse, 433 for regulate), but each iteration cost 0.83 to 1.33 ms against 2.1 to 3.3 ms
 there, so the machine or its load, not the circuit, made most of the difference; compare decks by time
-points and iterations. The cost of a time point is the limit: the decks take 350 to 540 points a coil
+points and iterations. The cost of a time point is the limit: the decks take 350 to 560 points a coil
 cycle, most of them within a few hundred ns of the sequencer's edges and the latch's decisions, at 4 to
 4.9 iterations a point, and the pulse runs 1,278 coil cycles. A 150 us slice of the pulse deck at tt
 (schematic, commit ff51b36, two other decks beside it) spent 74% of its time evaluating devices and
