@@ -94,12 +94,9 @@ def opening(time, gate_n, gate_p, supply, index):
 
 def closings(time, gate_n, gate_p, supply):
     """Index and time of each close: gate_n above half of rail_3v6 or gate_p below it."""
-    def closed(index):
-        return is_closed(gate_n, gate_p, supply, index)
-
     found = []
     for index in range(1, len(time)):
-        if closed(index) and not closed(index - 1):
+        if is_closed(gate_n, gate_p, supply, index) and not is_closed(gate_n, gate_p, supply, index - 1):
             times = []
             for before, after in ((gate_n[index - 1] - supply[index - 1] / 2, gate_n[index] - supply[index] / 2),
                                   (supply[index - 1] / 2 - gate_p[index - 1], supply[index] / 2 - gate_p[index])):
@@ -165,21 +162,13 @@ def armed_at_close(time, arm, logic, index, close):
     return False
 
 
-def timed_window(table, index, close):
-    """Whether a window was closed by the sequencer's timing rather than by the comparator."""
-    time = table["time"]
-    logic = column(table, "vdd")
-    return (turned_over(time, column(table, "xdut.dir"), logic, index, close)
-            or armed_at_close(time, column(table, "xdut.arm"), logic, index, close))
-
-
 def measure(table, start):
     time = table["time"]
     coil = column(table, "coil")
     supply = column(table, "rail_3v6")
     direction = column(table, "xdut.dir")
     logic = column(table, "vdd")
-    column(table, "xdut.arm")
+    arm = column(table, "xdut.arm")
     results = []
     for number, rail in enumerate(RAILS):
         level = column(table, f"rail_{rail}")
@@ -189,7 +178,8 @@ def measure(table, start):
         for index, close in closings(time, gate_n, gate_p, supply):
             if close < start:
                 continue
-            if timed_window(table, index, close):
+            # a window closed by the sequencer's timing rather than by the comparator
+            if turned_over(time, direction, logic, index, close) or armed_at_close(time, arm, logic, index, close):
                 results.append((close, rail, "timed", None))
                 continue
             bleed = direction[index - 1] > logic[index - 1] / 2

@@ -23,6 +23,12 @@ LOW = [(0, 0.0)]
 HIGH = [(0, 1.8)]
 
 
+# Columns as the deck writes them
+NAMES = (["time", "v(coil)"] + [f"v(rail_{rail})" for rail in window_timing.RAILS]
+         + [f"v(xdut.xrails.gate_{side}{number})" for side in "np" for number in range(6)]
+         + ["v(xdut.dir)", "v(xdut.arm)", "v(vdd)"])
+
+
 def rising(level):
     return 100 + 100 * level
 
@@ -55,9 +61,7 @@ def write_table(path, coil, closes, direction=LOW, length=200, arm=HIGH):
     for points in [coil, direction, arm, *gates.values()]:
         marks.update(round(point[0], 6) for point in points)
 
-    names = ["time", "v(coil)"] + [f"v(rail_{rail})" for rail in window_timing.RAILS]
-    names += [f"v(xdut.xrails.gate_{side}{number})" for side in "np" for number in range(6)]
-    rows = [" ".join(names + ["v(xdut.dir)", "v(xdut.arm)", "v(vdd)"])]
+    rows = [" ".join(NAMES)]
     for when in sorted(marks):
         values = [when * 1e-9, pwl(coil, when), *LEVELS]
         for side in "np":
@@ -291,9 +295,7 @@ def write_charge_table(path, windows, into, direction=LOW, end=None):
     for points in (gate, into, direction):
         marks.update(round(point[0], 6) for point in points)
 
-    names = ["time", "v(coil)"] + [f"v(rail_{rail})" for rail in window_timing.RAILS]
-    names += [f"v(xdut.xrails.gate_{side}{number})" for side in "np" for number in range(6)]
-    rows = [" ".join(names + ["v(xdut.dir)", "v(xdut.arm)", "v(vdd)", "into_3v6"])]
+    rows = [" ".join(NAMES + ["into_3v6"])]
     for when in sorted(mark for mark in marks if mark <= end):
         values = [when * 1e-9, 0.0, *LEVELS]
         values += [0.0] * 5 + [pwl(gate, when)] + [SUPPLY] * 6
