@@ -159,7 +159,8 @@ Figures are from the schematic unless a row says extracted.
      - The bench holds the other rails in band, loads rail_3v6 so that it is filled every few cycles at
        its shortest window, and walks the coil's phase through the clock period by running the coil
        0.03% slow; each window's charge is the rail capacitor's current over the window.
-     - Row window_charge
+     - Row window_charge; a tank drained by the other rails, rows window_charge_drained and
+       window_charge_drained_mismatch (T2)
    * - DR20
      - vmax lags the coil and sags after every turn-off, so off switches conduct.
      - Serious
@@ -260,7 +261,8 @@ Figures are from the schematic unless a row says extracted.
      - amp loaded onto bias, a second Bazes stage against bias, 218 fF lead.
      - Rows turn_on_channel, turn_on_channel_bleed and turn_on_channel_mismatch
    * - T2
-     - At 4.0 V, after lower rails drain the tank, rail_3v6's fill fires at the peak, losing 1.18 nC.
+     - At 4.0 V, after lower rails drain the tank, rail_3v6's fill fires at the peak, losing 1.18 nC
+       (extracted).
      - Serious
      - rail_3v6 is filled only after a quiet look finds the coil above it.
      - Rows window_charge_drained, window_charge_drained_mismatch (pending), sequencer_cases

@@ -34,7 +34,8 @@ crossing or a bleed for the falling one; a bleed is armed only near the coil's p
 after the fall of phase, so that its driver does not wait armed through the rising slope. rail_3v6 is
 filled only in the cycle after a look: a cycle with rail_3v6 selected, nothing armed and no short, in
 which the coil was above rail_3v6 20 clock periods after the fall of phase, about 1.9 us after the coil
-leaves 0 V. A low rail_3v6 with no such look is given one in its turn, and a passed look gives it the next
+leaves 0 V (a look passed a crossing 1.89 us after it in turn_on_channel, state 3, ss, extracted
+comparator and drivers, CI run of c863b53). A low rail_3v6 with no such look is given one in its turn, and a passed look gives it the next
 cycle, with no short before it, so that its fill never fires at a peak that barely passes the rail,
 where the tank current turns before the window ends. Surplus link power at high coil peaks is removed by shorting the
 tank at its zero crossing in a number of cycles in sixteen, a level stepped by rail_3v6's readings, and

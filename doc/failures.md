@@ -531,8 +531,8 @@ With the rails started just off their bands, rail_3v6 loaded by 24 kOhm and the 
 rest at a 4.0 V peak, the lower rails' services came while the tank built up, and at rail_3v6's turn
 the coil passed rail_3v6 by only a few millivolts, 2.04 to 2.06 us after leaving 0 V, at its peak. The
 fill was armed whatever the tank held, the comparator fired at the peak, and the window, counted from
-fire in clock periods, stayed closed while the tank current turned: the fill took 0.20 nC (ss), 0.12 nC
-(tt) and 1.18 nC (ff) back from rail_3v6, and its close was timed -57.7 ns (ss) and with no crossing
+fire in clock periods, stayed closed while the tank current turned: on the sequencer of bf1dd8d the fill
+took 0.20 nC (ss), 0.12 nC (tt) and 1.18 nC (ff) back from rail_3v6, and its close was timed -57.7 ns (ss) and with no crossing
 (ff). The window bench had started the tank in its steady state with the coil 0.03% slow, and there the
 same rails gave fills of 3.5 to 7.1 nC; started from rest, the fault showed at every corner, and 0.01%
 relative tolerance moved no fill's charge by more than 1 pC at ff (plain ngspice on the decks that
@@ -544,15 +544,15 @@ fill crosses no later, and the short is held off before it. A first cut looked a
 the fall of phase comes about 0.25 us before the coil leaves 0 V, asked for a crossing by 1.5 us: at ff
 no look passed from 200 to 300 us and rail_3v6 got no fill. At 20 periods the bench's smallest
 rail_3v6 fill in state 3 is 2.92 nC (ss), 4.61 nC (tt) and 4.61 nC (ff), and every window's turn-on is
-within 22.6 ns.
-At 0.01% relative tolerance or a 2.5 ns step the fills at ss kept their charge within 1 pC, except one
-that closed 250 ns before the run's end: its crossing fell within 0.5 ns of a clock edge, so its window
+within 22.6 ns (CI run of c863b53, extracted comparator and drivers).
+At 0.01% relative tolerance or a 2.5 ns step (plain ngspice on the ss state 3 deck of the CI run of
+4e5be4f) the fills kept their charge within 1 pC, except one that closed 250 ns before the run's end: its crossing fell within 0.5 ns of a clock edge, so its window
 came one clock period shorter at 0.01% (2.19 nC) and was still closed at the end at 0.1%. The bench
 counts no fill that closes within 1 us of the run's end, as the end may cut its window.
-In the first CI run of the mended bench, mismatch sample 7 (ff, state 3) stayed in the start-up mode, and
-one of its timed windows on rail_0v6 was timed as a fill closed 185 ns after its crossing: the sequencer
+In the CI run of 4e5be4f, mismatch sample 7 (ff, state 3) stayed in the start-up mode, and one of its
+timed windows on rail_0v6 was timed as a fill closed 185 ns after its crossing: the sequencer
 had found the coil already above the rail, so dir stayed put at the close, and only a turn of dir before
 the close marked a timed window. A turn of dir inside the window would not serve, as the start-up mode's
 fired windows turn dir over too. The bench now writes arm, and a close within 150 ns of arm's rise marks
-a timed window; the bleeds' closes came 880 ns or more after their arm. In sample 6 rail_3v6's tap read
-the rail in its band down to 3.572 V, so it had no fill in the run and gives no charge (pending list).
+a timed window; the bleeds' closes came 880 ns or more after their arm (state 2 decks of that run, rerun
+with arm written). In sample 6 rail_3v6's tap read the rail in its band down to 3.572 V, so it had no fill in the run and gives no charge (pending list).
