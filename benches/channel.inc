@@ -1,6 +1,6 @@
 * KIERS channel environment
-* The including deck sets the .params below, coil_frequency among them, and instantiates the
-* channel on these nets.
+* The including deck sets the .params below, coil_frequency and tank_kick among them, and
+* instantiates the channel on these nets.
 
 * secondary coil, Q = 20, open-circuit peak vcoil
 vemf coil_emf coil_rtn sin(0 {vcoil/20} {coil_frequency} 0 0 0)
@@ -9,9 +9,10 @@ lcoil coil_r coil 47u
 vtune coil coil_tune 0
 ctune coil_tune coil_rtn 34.5n
 
-* Charge the tuning capacitor to -vcoil in the first 100 ns, so that the tank starts in its
-* steady state (current zero, coil_rtn at its peak) instead of needing 200 us to build up.
-ikick coil coil_rtn pulse(0 {34.5n*vcoil/100n} 0 1n 1n 98n 1)
+* With tank_kick = 1, charge the tuning capacitor to -vcoil in the first 100 ns, so that the tank
+* starts in its steady state (current zero, coil_rtn at its peak) instead of needing 200 us to build
+* up; with tank_kick = 0 the tank starts from rest.
+ikick coil coil_rtn pulse(0 {tank_kick*34.5n*vcoil/100n} 0 1n 1n 98n 1)
 
 * rail capacitors, off chip
 c0v6 rail_0v6 0 1u

@@ -1,5 +1,5 @@
 KIERS pulse energy, whole channel on transistors
-.param vdd=1.8 vcoil=4.5 coil_frequency=125k
+.param vdd=1.8 vcoil=4.5 coil_frequency=125k tank_kick=1
 .param step_ticks=16667 polarity=0 reset_end=1u start_at=20u
 .param t_step={step_ticks*100n}
 .param t_first={start_at+400n}

@@ -1,5 +1,5 @@
 KIERS quiescent power, whole channel idle with rails regulated
-.param vdd=1.8 vcoil=4.0 coil_frequency=125k
+.param vdd=1.8 vcoil=4.0 coil_frequency=125k tank_kick=1
 .param step_ticks=16667 polarity=0 reset_end=1u start_at=1
 .include ../circuits/kiers.sp
 .include channel.inc

@@ -28,8 +28,8 @@ xdut coil coil_rtn rail_0v6 rail_1v2 rail_1v8 rail_2v4 rail_3v0 rail_3v6 electro
 * In states 1 and 2 the coil runs 0.03% slow against the 10 MHz clock, so that its crossings walk
 * 2.5 ns a coil cycle against the clock edges.
 .param coil_frequency={state == 3 ? 125k : 125k/(1+2.5n/8u)}
-* State 3 takes back channel.inc's kick, which would start the tank in its steady state.
-iunkick coil coil_rtn pulse(0 {state == 3 ? -34.5n*vcoil/100n : 0} 0 1n 1n 98n 1)
+* States 1 and 2 start the tank in its steady state, state 3 from rest.
+.param tank_kick={state == 3 ? 0 : 1}
 idrain rail_3v6 0 {drain}
 rload rail_3v6 0 {load}
 .csparam rail_3v6_drain={drain}

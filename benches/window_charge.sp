@@ -1,5 +1,5 @@
 KIERS charge per shortest service window of rail_3v6, whole channel
-.param vdd=1.8 vcoil=4.0 coil_frequency={125k/(1+2.5n/8u)}
+.param vdd=1.8 vcoil=4.0 coil_frequency={125k/(1+2.5n/8u)} tank_kick=1
 .param step_ticks=16667 polarity=0 reset_end=1u start_at=1
 .include ../circuits/kiers.sp
 .include channel.inc

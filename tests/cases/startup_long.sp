@@ -1,5 +1,5 @@
 KIERS long start-up until rail_3v6 fills through its own switch, whole channel
-.param vdd=1.8 vcoil=4.5 coil_frequency=125k
+.param vdd=1.8 vcoil=4.5 coil_frequency=125k tank_kick=1
 .param step_ticks=16667 polarity=0 reset_end=1u start_at=1
 .include ../../circuits/kiers.sp
 .include ../../benches/channel.inc
