@@ -35,7 +35,7 @@ after the fall of phase, so that its driver does not wait armed through the risi
 filled only in the cycle after a look: a cycle with rail_3v6 selected, nothing armed and no short, in
 which the coil was above rail_3v6 20 clock periods after the fall of phase, about 1.9 us after the coil
 leaves 0 V (a look passed a crossing 1.89 us after it in turn_on_channel, state 3, ss, extracted
-comparator and drivers, CI run of c863b53). A low rail_3v6 with no such look is given one in its turn, and a passed look gives it the next
+comparator and drivers, CI run of dbf35aa). A low rail_3v6 with no such look is given one in its turn, and a passed look gives it the next
 cycle, with no short before it, so that its fill never fires at a peak that barely passes the rail,
 where the tank current turns before the window ends. Surplus link power at high coil peaks is removed by shorting the
 tank at its zero crossing in a number of cycles in sixteen, a level stepped by rail_3v6's readings, and
@@ -48,7 +48,7 @@ to end.
 
 ## Results
 
-Every figure below is from `signoff run signoff/kiers.toml` in the CI run of commit c863b53 on
+Every figure below is from `signoff run signoff/kiers.toml` in the CI run of commit dbf35aa on
 2026-12-23 (`.ci/run` on a fresh clone with `shared/` beside it, on this 8-core machine), read from
 `build/signoff/kiers/spec/values.csv` and the decks' logs. The comparator and both switch drivers are
 simulated from their extracted netlists (capacitance only, `make extracted`) in every deck that holds
@@ -66,7 +66,7 @@ project's row window_charge_drained_mismatch, whose sample 6 had no rail_3v6 fil
 | turn_on_stretch (stretch row, gates nothing) | ≤ 15 ns | missed: 20.6 | 20.9 | 19.0 |
 | turn_on_channel, every window of the whole channel at 4.0 V, rail_3v6 loaded (state 1 / state 3) | ≤ 40 ns | 13.7 / 20.5 | 3.5 / 22.5 | 19.4 / 19.6 |
 | turn_on_channel_bleed, the same over rail_3v6's bleeds at 5.0 V (state 2) | ≤ 40 ns | 11.5 | 6.6 | 15.3 |
-| turn_on_channel_mismatch, worst of 10 samples in state 3 | ≤ 40 ns | | | 27.5 |
+| turn_on_channel_mismatch, worst of 10 samples in state 3 | ≤ 40 ns | | | 28.5 |
 | window_charge, rail_3v6's shortest window at 4.0 V | ≥ 1 nC | 3.97 | 3.81 | 4.07 |
 | window_charge_drained, rail_3v6's smallest fill in the whole channel at 4.0 V (state 1 / state 3) | ≥ 1 nC | 4.64 / 4.61 | 4.65 / 2.92 | 4.60 / 4.61 |
 | window_charge_drained_mismatch, 10 samples in state 3 | ≥ 1 nC | | | pending: 2.69 to 6.30 in nine samples, none in sample 6 |
@@ -102,7 +102,7 @@ time after the fall of phase whatever the comparator says (the start-up mode's, 
 last arm never fired), are not fired by the comparator, so they are counted apart (timed_windows) and left
 out of the turn-on figures; the script tells them by dir turning over in the microsecond before the close
 or by a close within 150 ns of arm's rise. In mismatch sample 7 the channel never left its start-up mode
-and made 17 of them (pending item startup_timed_windows).
+and made 16 of them (pending item startup_timed_windows).
 
 ### Drawn cells
 
@@ -145,26 +145,26 @@ extracted netlist (`doc/failures.md`).
 first stage's input pairs are split into units with dummies). The decks run at 0.1% relative tolerance
 with no device bypass, at 0.1 mV absolute and a 50 ns largest step except turn_on_channel, which keeps
 ngspice's own absolute tolerances and a 5 ns step. Figures from each deck's rusage lines at tt in the CI
-run of commit c863b53, with up to 8 decks sharing the 8 cores at first. The pulse deck started 26 s into
-the run and ran alone for its last 16 minutes.
+run of commit dbf35aa, with up to 8 decks sharing the 8 cores at first. The pulse deck started about
+30 s into the run and ran alone for its last 16 minutes.
 
 | Deck | Simulated | Time points a coil cycle | Iterations a point | ms an iteration | CPU time |
 |---|---|---|---|---|---|
-| pulse | 10.22 ms | 437 | 4.85 | 0.96 | 2,602 s (43 min) |
-| regulate | 3 ms | 443 | 4.87 | 1.17 | 944 s |
-| startup | 2 ms | 555 | 4.07 | 1.33 | 752 s |
-| quiescent | 1 ms | 461 | 4.46 | 0.88 | 225 s |
-| turn_on_channel, state 3 | 0.3 ms | 2,109 | 2.81 | 0.98 | 217 s |
-| turn_on_channel, state 1 | 0.16 ms | 2,115 | 2.84 | 0.92 | 110 s |
-| window_charge | 0.7 ms | 466 | 4.42 | 0.89 | 160 s |
-| window_limit | 0.4 ms | 502 | 4.48 | 0.89 | 100 s |
-| stopped_clock | 0.12 ms | 348 | 4.51 | 0.83 | 20 s |
+| pulse | 10.22 ms | 437 | 4.85 | 0.95 | 2,567 s (43 min) |
+| regulate | 3 ms | 443 | 4.87 | 0.95 | 770 s |
+| startup | 2 ms | 555 | 4.07 | 0.99 | 563 s |
+| quiescent | 1 ms | 461 | 4.46 | 1.00 | 257 s |
+| turn_on_channel, state 3 | 0.3 ms | 2,109 | 2.83 | 1.09 | 243 s |
+| turn_on_channel, state 1 | 0.16 ms | 2,115 | 2.84 | 1.02 | 123 s |
+| window_charge | 0.7 ms | 466 | 4.42 | 0.87 | 157 s |
+| window_limit | 0.4 ms | 502 | 4.48 | 0.99 | 112 s |
+| stopped_clock | 0.12 ms | 348 | 4.51 | 1.01 | 24 s |
 
-The CI run took 2,637 s of wall time (43 min 57 s, as `.ci/run` prints it) and about 13,800 s of CPU
-(3 h 50 min, user and system of the run's process tree, read from /proc every 2 s),
+The CI run took 2,588 s of wall time (43 min 8 s, as `.ci/run` prints it) and about 13,200 s of CPU
+(3 h 40 min, user and system of the run's process tree, read from /proc every 2 s),
 within the 100 minutes aimed at for CI but over the specification's 30 minutes and the plan's 25 CPU
 minutes for the pulse deck. The decks take as many time points a coil cycle as in the CI run of 5e96be7
-(426 for the pulse, 433 for regulate), but each iteration cost 0.83 to 1.33 ms against 2.1 to 3.3 ms
+(426 for the pulse, 433 for regulate), but each iteration cost 0.87 to 1.09 ms against 2.1 to 3.3 ms
 there, so the machine or its load, not the circuit, made most of the difference; compare decks by time
 points and iterations. The cost of a time point is the limit: the decks take 350 to 560 points a coil
 cycle, most of them within a few hundred ns of the sequencer's edges and the latch's decisions, at 4 to
