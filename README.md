@@ -69,7 +69,7 @@ project's row window_charge_drained_mismatch, whose sample 6 had no rail_3v6 fil
 | turn_on_channel_mismatch, worst of 10 samples in state 3 | ≤ 40 ns | | | 28.5 |
 | window_charge, rail_3v6's shortest window at 4.0 V | ≥ 1 nC | 3.97 | 3.81 | 4.07 |
 | window_charge_drained, rail_3v6's smallest fill in the whole channel at 4.0 V (state 1 / state 3) | ≥ 1 nC | 4.64 / 4.61 | 4.65 / 2.92 | 4.60 / 4.61 |
-| window_charge_drained_mismatch, 10 samples in state 3 | ≥ 1 nC | | | pending: 2.69 to 6.30 in nine samples, none in sample 6 |
+| window_charge_drained_mismatch, 10 samples in state 3 | ≥ 1 nC | | | pending: 2.69 to 6.29 in nine samples, none in sample 6 |
 | threshold, ladder tap decision error | ≤ 3% | 0.03 | 0.13 | 0.17 |
 | threshold_mismatch, worst of 30 samples a corner | ≤ 3% | | 1.73 (worst) | |
 | electrode_ron | ≤ 150 Ohm | 70.7 | 72.8 | 66.9 |
